@@ -8,7 +8,8 @@ xrx vdd vss in outp outn on cal fast strobe d5 d4 d3 d2 d1 d0 dec fbm fbm fbd fb
 + fbm rfm fbd rfd
 
 * BLOCKS
-xcore vdd vss in out ref nbias pbias vcas on fast fbm rfm fbd rfd rx_core
+xcore vdd vss in out ref ngate pgate cgate fast fbm rfm fbd rfd rx_core
+xfilt vdd vss on nbias pbias vcas ngate pgate cgate corefilter
 xpost vdd vss out ref outp outn nbias on postamp
 xbias vdd vss on nbias pbias vcas bias
 xdac vdd vss in pbias nbias on cal d5 d4 d3 d2 d1 d0 dac
@@ -25,6 +26,9 @@ cwfbd rfd vss 4f
 cwnb nbias vss 20f
 cwpb pbias vss 20f
 cwvc vcas vss 10f
+cwng ngate vss 10f
+cwpg pgate vss 10f
+cwcg cgate vss 10f
 cwpp prep vss 3f
 cwpn pren vss 3f
 .ends rx_open

@@ -18,9 +18,14 @@ Signal path
   2.5 between ss_cold and ff_hot.
 - **Levels.** ``out`` sits at 1.13 to 1.42 V and ``fbm`` at 0.56 to 0.67 V over the corners,
   higher than planned, because the lvt input device needs about 0.6 V of Vgs at L = 0.15 um.
-- **Bias filters in the core.** ``nbias``, ``pbias`` and ``vcas`` are low-passed near 3 MHz
-  inside ``rx_core``, and the post-amplifier tail gate likewise, to keep the bias noise and the
-  signal out of the mirrors and cascode gates.
+- **Bias filters beside the core.** ``nbias``, ``pbias`` and ``vcas`` are low-passed near 3 MHz
+  to keep the bias noise and the signal out of the mirrors and cascode gates, and the
+  post-amplifier tail gate likewise. The first cut held the three filters inside ``rx_core``.
+  They now form their own block, ``corefilter``, placed next to the core, and feed it
+  ``ngate``, ``pgate`` and ``cgate``. The drawn core then holds only the two TIAs, their
+  feedback networks and the reference filter, whose matching matters, and the slow 1 pF
+  filters with their clamps stay schematic. The ac bench at tt gives the same figures as
+  before the split (72.8 dBohm, 597 MHz).
 - **Loop-break ports.** ``rx_core`` has four ports beyond the plan, ``fbm``, ``rfm``, ``fbd`` and
   ``rfd``: the follower outputs and the far ends of the two Rf resistors. ``rx`` joins each pair
   with a top-level wire, and the loop bench instantiates ``rx_open`` and breaks the loops there
