@@ -4,14 +4,27 @@ SIGNOFF = signoff
 BUILD = build
 
 RTL_VVP = $(BUILD)/rtl/rx_ctrl.vvp
+LAYOUT_GDS = $(BUILD)/layout/rx_core.gds
+MAGIC = magic
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: $(RTL_VVP)
+all: $(RTL_VVP) $(LAYOUT_GDS)
 
 # RTL FOR D_COSIM
 $(RTL_VVP): rtl/rx_ctrl.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s rx_ctrl -o $@ $<
+
+# DRAWN CORE
+# Magic reports a script error only in its log, so the GDS is removed first and must exist after.
+$(LAYOUT_GDS): layout/rx_core.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	LAYOUT_GDS=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/rx_core.tcl > $(@D)/magic.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
+
+layout: $(LAYOUT_GDS)
 
 # MAIN JOB
 # The whole receiver at typical through wake-up, calibration and one 10 uA pulse.
@@ -32,4 +45,4 @@ test: all check
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all demo check test clean
+.PHONY: all layout demo check test clean

@@ -1,0 +1,52 @@
+Transimpedance of the core alone from photodiode current to out, inductor in place
+.include ../circuit/corefilter.spice
+.include ../circuit/bias.spice
+.include ../circuit/dac.spice
+.include ../circuit/postamp.spice
+.include frontend.spice
+
+* SUPPLY AND CONTROLS
+vsup vdd 0 {vdd}
+von son 0 {vdd}
+vhigh shigh 0 {vdd}
+vlow slow 0 0
+ron son on 1k
+rcal slow cal 1k
+rfast slow fast 1k
+rd5 shigh d5 1k
+rd4 slow d4 1k
+rd3 slow d3 1k
+rd2 slow d2 1k
+rd1 slow d1 1k
+rd0 slow d0 1k
+
+* CORE WITH ITS BIAS, DAC AND POST-AMPLIFIER LOAD
+* The feedback loops close on the top-level wires fbm-rfm and fbd-rfd, as in rx.
+ipd 0 anode dc 0 ac 1
+xfe anode in frontend
+xcore vdd 0 in out ref ngate pgate cgate fast fb fb fbdummy fbdummy rx_core
+xfilt vdd 0 on nbias pbias vcas ngate pgate cgate corefilter
+xbias vdd 0 on nbias pbias vcas bias
+xdac vdd 0 in pbias nbias on cal d5 d4 d3 d2 d1 d0 dac
+xpost vdd 0 out ref outp outn nbias on postamp
+
+.control
+set num_threads=1
+save out
+ac dec 100 100k 10g
+let zt = db(v(out))
+
+meas ac zt_low find zt at=1e6
+let zt_cut = zt_low - 3
+meas ac bw when zt=zt_cut fall=1
+
+* first -3 dB crossing; a meas that failed keeps no value
+if length(zt_low) eq 1
+  echo "zt_dbohm = $&zt_low"
+end
+if length(bw) eq 1
+  let bw_mhz = bw / 1e6
+  echo "bw_mhz = $&bw_mhz"
+end
+.endc
+.end

@@ -1,0 +1,604 @@
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rx_core.tcl
+# Coordinates are in um. Rows are wired with vertical metal1 on the device
+# stripes, horizontal metal2 tracks and vertical metal3 columns at the sides.
+
+set out_gds [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/layout/rx_core.gds"}]
+
+# DEVICE TYPES
+# name {generator w l nf extra}; shift is how far a cell's diffusion centre sits above its origin
+set types {
+    input   {sky130_fd_pr__nfet_01v8_lvt 10 0.15 4 {}}
+    inend   {sky130_fd_pr__nfet_01v8_lvt 10 0.15 2 {}}
+    cascode {sky130_fd_pr__nfet_01v8 5 0.15 2 {}}
+    follow  {sky130_fd_pr__nfet_01v8 8 0.15 4 {}}
+    sink    {sky130_fd_pr__nfet_01v8 6 1 2 {}}
+    source  {sky130_fd_pr__pfet_01v8 20 1 5 {}}
+    invp    {sky130_fd_pr__pfet_01v8 1 0.15 1 {topc 0}}
+    invn    {sky130_fd_pr__nfet_01v8 0.5 0.15 1 {botc 0}}
+    switch  {sky130_fd_pr__pfet_01v8_lvt 3 0.35 1 {topc 0}}
+    swdummy {sky130_fd_pr__pfet_01v8_lvt 1.5 0.35 1 {topc 0}}
+    rf      {sky130_fd_pr__res_high_po_1p41 1.41 30 0 {}}
+    load    {sky130_fd_pr__res_high_po_1p41 1.41 6 0 {}}
+    filter  {sky130_fd_pr__res_high_po_0p35 0.35 54 0 {}}
+    cap     {sky130_fd_pr__cap_mim_m3_1 50 50 0 {}}
+}
+
+array set shift {invp 0.18 invn -0.155 switch 0.18 swdummy 0.18}
+
+# HELPERS
+proc um {v} {return [expr {round($v * 200)}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [expr {min($x1, $x2)}]; set xb [expr {max($x1, $x2)}]
+    set ya [expr {min($y1, $y2)}]; set yb [expr {max($y1, $y2)}]
+    box values [um $xa] [um $ya] [um $xb] [um $yb]
+    paint $layer
+}
+
+proc setbox {x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+}
+
+# Via1 with its metal1 extension along y, for the vertical device stripes.
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect metal2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    setbox [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    sky130::via2_draw
+}
+
+proc via3 {x y} {
+    setbox [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    sky130::via3_draw
+}
+
+# tap strip: psc or nsc under local interconnect and metal1
+proc tap {kind x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    if {$kind eq "p"} {
+        sky130::subconn_draw
+    } else {
+        paint nsc
+        pushbox
+        if {$x2 - $x1 > $y2 - $y1} {
+            box grow e 0.08um; box grow w 0.08um; paint li
+            box grow e 0.04um; box grow w 0.04um
+        } else {
+            box grow n 0.08um; box grow s 0.08um; paint li
+            box grow n 0.04um; box grow s 0.04um
+        }
+        paint nsd
+        popbox
+    }
+    setbox $x1 $y1 $x2 $y2
+    sky130::mcon_draw
+}
+
+# COLUMNS AND TRACKS
+# A column is a vertical metal3 line; its extent follows the tracks that reach it.
+array set column {}
+array set low {}
+array set high {}
+
+proc column {net x} {
+    global column
+    set column($net) $x
+}
+
+proc reach {x y} {
+    global low high
+    if {![info exists low($x)] || $y < $low($x)} {set low($x) $y}
+    if {![info exists high($x)] || $y > $high($x)} {set high($x) $y}
+}
+
+# Horizontal metal2 track from x1 to x2, carried on to the net's columns.
+proc track {nets y x1 x2 {width 0.3}} {
+    global column
+    set xa [expr {min($x1, $x2)}]
+    set xb [expr {max($x1, $x2)}]
+    foreach net $nets {
+        set x $column($net)
+        set xa [expr {min($xa, $x - 0.2)}]
+        set xb [expr {max($xb, $x + 0.2)}]
+        via2 $x $y
+        reach $x $y
+    }
+    rect metal2 $xa [expr {$y - $width / 2}] $xb [expr {$y + $width / 2}]
+}
+
+proc draw_columns {} {
+    global low high
+    foreach x [array names low] {
+        set y1 [expr {min($low($x) - 0.19, ($low($x) + $high($x)) / 2 - 0.4)}]
+        set y2 [expr {max($high($x) + 0.19, ($low($x) + $high($x)) / 2 + 0.4)}]
+        rect metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    }
+}
+
+# DEVICES
+# Generated cells are centred on their origin, and placed by their centre.
+array set made {}
+array set geometry {}
+
+proc place {name type cx cy} {
+    global types made geometry shift
+    lassign [dict get $types $type] generator w l nf extra
+    if {![info exists made($type)]} {
+        if {$nf > 0} {
+            set params [list w $w l $l nf $nf guard 0 {*}$extra]
+        } elseif {[string match *cap* $generator]} {
+            set params [list w $w l $l]
+        } else {
+            set params [list w $w l $l guard 0]
+        }
+        set made($type) [magic::gencell_makecell sky130::$generator {*}$params]
+        load rx_core
+    }
+    set oy [expr {[info exists shift($type)] ? $cy - $shift($type) : $cy}]
+    setbox $cx $oy $cx $oy
+    getcell $made($type) child 0 0
+    identify $name
+    set geometry($name) [list $type $cx $cy]
+}
+
+proc finger_pitch {l nf} {
+    if {$nf > 1 && $l < 0.26} {return [expr {$l + 0.33}]}
+    return [expr {$l + 0.29}]
+}
+
+# x of the source/drain stripe k
+proc stripe {name k} {
+    global geometry types
+    lassign $geometry($name) type cx cy
+    lassign [dict get $types $type] generator w l nf
+    set w [expr {double($w)}]; set l [expr {double($l)}]
+    set pitch [finger_pitch $l $nf]
+    return [expr {$cx - $nf * $pitch / 2.0 + $k * $pitch}]
+}
+
+# Tie the stripes to tracks: nets lists one net a stripe, at the y of the track given in ys.
+proc stripes {name nets ys} {
+    set k 0
+    foreach net $nets {
+        if {[dict exists $ys $net]} {
+            via1 [stripe $name $k] [dict get $ys $net]
+        }
+        incr k
+    }
+}
+
+# Gate pads on one side ("top" or "bottom") joined by a metal1 strap, then a stub to a track at y.
+# at picks the pad under the stub: "first" or "last".
+proc gate {name side y {at last}} {
+    global geometry types
+    lassign $geometry($name) type cx cy
+    lassign [dict get $types $type] generator w l nf
+    set w [expr {double($w)}]; set l [expr {double($l)}]
+    set pitch [finger_pitch $l $nf]
+    set interleaved [expr {$nf > 1 && $l < 0.26}]
+    set pads {}
+    for {set k 0} {$k < $nf} {incr k} {
+        set onbottom [expr {$k % 2 == 0}]
+        if {$interleaved && (($side eq "top") == $onbottom)} continue
+        lappend pads [expr {$cx - $nf * $pitch / 2.0 + ($k + 0.5) * $pitch}]
+    }
+    if {$side eq "top"} {
+        set y1 [expr {$cy + $w / 2 + 0.21}]; set y2 [expr {$cy + $w / 2 + 0.38}]
+    } else {
+        set y1 [expr {$cy - $w / 2 - 0.38}]; set y2 [expr {$cy - $w / 2 - 0.21}]
+    }
+    set xa [expr {[lindex $pads 0] - 0.145}]
+    set xb [expr {[lindex $pads end] + 0.145}]
+    rect metal1 $xa $y1 $xb $y2
+    set xs [expr {$at eq "first" ? [lindex $pads 0] : [lindex $pads end]}]
+    set ys [expr {$side eq "top" ? $y1 : $y2}]
+    rect metal1 [expr {$xs - 0.13}] $ys [expr {$xs + 0.13}] [expr {$y > $ys ? $y + 0.18 : $y - 0.18}]
+    via1 $xs $y
+}
+
+# Resistor head: y of its contact centre, "top" or "bottom".
+proc head {name side} {
+    global geometry types
+    lassign $geometry($name) type cx cy
+    lassign [dict get $types $type] generator w l
+    set l [expr {double($l)}]
+    return [expr {$side eq "top" ? $cy + $l / 2 + 1.0 : $cy - $l / 2 - 1.0}]
+}
+
+# Via1 on a resistor head, with metal1 added where the head is narrow.
+proc headvia {name side {dy 0}} {
+    global geometry
+    lassign $geometry($name) type cx cy
+    set y [expr {[head $name $side] + $dy}]
+    rect metal1 [expr {$cx - 0.18}] [expr {$y - 0.3}] [expr {$cx + 0.18}] [expr {$y + 0.3}]
+    via1 $cx $y
+    return $y
+}
+
+# Metal1 strap from a dummy resistor's bottom head to its top head, on the outer side.
+proc jumper {name dir} {
+    global geometry
+    lassign $geometry($name) type cx cy
+    set top [head $name top]
+    set bottom [head $name bottom]
+    set xo [expr {$cx + $dir * 1.3}]
+    rect metal1 $cx [expr {$bottom - 0.2}] $xo [expr {$bottom + 0.2}]
+    rect metal1 $cx [expr {$top - 0.2}] $xo [expr {$top + 0.2}]
+    rect metal1 [expr {$xo - 0.2}] [expr {$bottom - 0.2}] [expr {$xo + 0.2}] [expr {$top + 0.2}]
+}
+
+proc port {name layer x y} {
+    setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name c $layer
+}
+
+# START
+drc off
+snap internal
+load rx_core
+box values 0 0 0 0
+
+# COLUMNS
+# left side, next to the resistors
+column vssl 12.0
+column vddl 13.0
+column fbd 14.0
+column fbm 15.0
+column doutl 11.0
+column out 17.0
+column din 18.0
+column in 19.0
+# right side
+column dm 48.5
+column dd 49.5
+column cgate 50.5
+column ngate 51.5
+column pgate 52.5
+column vss 53.5
+column vdd 54.5
+column dout 55.5
+column ref 56.5
+
+# INPUT PAIR
+# Two rows of four units a device, ABBA over BAAB, with a shorted unit at each row end.
+set gap 0.34
+set x0 21.4
+# bottom of diffusion, pattern, gate tracks below (in, din) and above (in, din)
+set rows {
+    {3.0 {e a b b a a b b a e} 2.15 1.55 13.85 14.45}
+    {15.3 {e b a a b b a a b e} 13.85 14.45 26.15 26.75}
+}
+set ring_left [expr {$x0 - 1.2}]
+set row_index 0
+foreach row $rows {
+    lassign $row db pattern below_in below_din above_in above_din
+    set cy [expr {$db + 5.0}]
+    set dt [expr {$db + 10.0}]
+    set ys [dict create vss [expr {$db + 1.0}] dm [expr {$db + 3.7}] dd [expr {$db + 6.3}]]
+    set ys2 [dict create vss [expr {$db + 9.0}]]
+    set x $x0
+    set unit 0
+    foreach kind $pattern {
+        set type [expr {$kind eq "e" ? "inend" : "input"}]
+        set width [expr {$kind eq "e" ? 1.25 : 2.21}]
+        set cx [expr {$x + $width / 2}]
+        set name "in${row_index}_$unit"
+        place $name $type $cx $cy
+        if {$kind eq "e"} {
+            # shorted end unit: gate, drain and source on vss
+            rect metal1 [expr {$cx - 0.595}] [expr {$db - 0.39}] [expr {$cx + 0.595}] $db
+            rect metal1 [expr {$cx - 0.595}] $dt [expr {$cx + 0.595}] [expr {$dt + 0.39}]
+            stripes $name {vss vss vss} $ys
+            stripes $name {vss vss vss} $ys2
+        } else {
+            set drain [expr {$kind eq "a" ? "dm" : "dd"}]
+            stripes $name [list vss $drain vss $drain vss] $ys
+            stripes $name {vss - vss - vss} $ys2
+            if {$kind eq "a"} {
+                gate $name bottom $below_in first
+                gate $name top $above_in last
+            } else {
+                gate $name bottom $below_din first
+                gate $name top $above_din last
+            }
+        }
+        set x [expr {$x + $width + $gap}]
+        incr unit
+    }
+    set x_right [expr {$x - $gap}]
+    incr row_index
+}
+set ring_right [expr {$x_right + 1.2}]
+set array_center [expr {($x0 + $x_right) / 2}]
+
+# input array tracks
+foreach {db} {3.0 15.3} {
+    set dt [expr {$db + 10.0}]
+    foreach y [list [expr {$db + 1.0}] [expr {$db + 9.0}]] {
+        track {vssl vss} $y $ring_left $ring_right 0.6
+        via1 $ring_left $y
+        via1 $ring_right $y
+    }
+    track dm [expr {$db + 3.7}] $x0 $x_right 0.4
+    track dd [expr {$db + 6.3}] $x0 $x_right 0.4
+}
+# the lowest in and din tracks run on to the Rf resistors
+track in 2.15 4.0 $x_right
+track din 1.55 7.0 $x_right
+foreach y {13.85 26.15} {track in $y $x0 $x_right}
+foreach y {14.45 26.75} {track din $y $x0 $x_right}
+
+# substrate ring
+set ring_bottom 0.6
+set ring_top 27.7
+tap p [expr {$ring_left - 0.085}] [expr {$ring_bottom - 0.085}] [expr {$ring_right + 0.085}] [expr {$ring_bottom + 0.085}]
+tap p [expr {$ring_left - 0.085}] [expr {$ring_top - 0.085}] [expr {$ring_right + 0.085}] [expr {$ring_top + 0.085}]
+tap p [expr {$ring_left - 0.085}] [expr {$ring_bottom - 0.085}] [expr {$ring_left + 0.085}] [expr {$ring_top + 0.085}]
+tap p [expr {$ring_right - 0.085}] [expr {$ring_bottom - 0.085}] [expr {$ring_right + 0.085}] [expr {$ring_top + 0.085}]
+
+# CASCODES
+# ABABAB, one finger pair a unit, gates on cgate
+set db 29.5
+set cy [expr {$db + 2.5}]
+set x [expr {$array_center - (6 * 1.25 + 5 * $gap) / 2}]
+set ys [dict create dm 30.3 out 31.4 dd 32.5 dout 33.6]
+set x_first [expr {$x}]
+foreach kind {a b a b a b} unit {0 1 2 3 4 5} {
+    set cx [expr {$x + 0.625}]
+    set name "cas_$unit"
+    place $name cascode $cx $cy
+    if {$kind eq "a"} {
+        stripes $name {dm out dm} $ys
+    } else {
+        stripes $name {dd dout dd} $ys
+    }
+    gate $name bottom 28.65
+    gate $name top 35.35
+    set x [expr {$x + 1.25 + $gap}]
+}
+set x_last [expr {$x - $gap}]
+track dm 30.3 $x_first $x_last 0.4
+track out 31.4 $x_first $x_last 0.4
+track dd 32.5 $x_first $x_last 0.4
+track dout 33.6 $x_first $x_last 0.4
+track cgate 28.65 $x_first $x_last
+track cgate 35.35 $x_first $x_last
+
+# FOLLOWERS AND SINKS
+# followers ABBA, then the two current sinks
+set db 37.6
+set dt [expr {$db + 8.0}]
+set ys [dict create fbm 38.3 vdd 39.5 fbd 40.7 vss 41.9]
+set width [expr {4 * 2.21 + 3 * $gap + 1.0 + 2 * 2.87 + $gap}]
+set x [expr {$array_center - $width / 2}]
+set x_first $x
+set unit 0
+foreach kind {a b b a} {
+    set cx [expr {$x + 1.105}]
+    set name "fol_$unit"
+    place $name follow $cx [expr {$db + 4.0}]
+    if {$kind eq "a"} {
+        stripes $name {fbm vdd fbm vdd fbm} $ys
+        gate $name bottom 36.75 first
+        gate $name top 46.45 last
+    } else {
+        stripes $name {fbd vdd fbd vdd fbd} $ys
+        gate $name bottom 36.15 first
+        gate $name top 47.05 last
+    }
+    set x [expr {$x + 2.21 + $gap}]
+    incr unit
+}
+set x_followers [expr {$x - $gap}]
+set x [expr {$x - $gap + 1.0}]
+foreach kind {a b} {
+    set cx [expr {$x + 1.435}]
+    set name "sink_$kind"
+    place $name sink $cx [expr {$db + 3.0}]
+    if {$kind eq "a"} {
+        stripes $name {vss fbm vss} $ys
+    } else {
+        stripes $name {vss fbd vss} $ys
+    }
+    gate $name top 47.65
+    set x [expr {$x + 2.87 + $gap}]
+}
+set x_last [expr {$x - $gap}]
+track fbm 38.3 $x_first $x_last 0.4
+track {vddl vdd} 39.5 $x_first $x_followers 0.6
+track fbd 40.7 $x_first $x_last 0.4
+track vss 41.9 $x_followers $x_last 0.6
+track out 36.75 $x_first $x_followers
+track out 46.45 $x_first $x_followers
+track {doutl dout} 36.15 $x_first $x_followers
+track dout 47.05 $x_first $x_followers
+track ngate 47.65 $x_followers $x_last
+
+# substrate taps beside the cascodes and followers, joined to the ring
+foreach xt [list [expr {$x_first - 1.0}] [expr {$x_last + 1.0}]] {
+    tap p [expr {$xt - 0.085}] $ring_top [expr {$xt + 0.085}] 46.0
+}
+
+# PFET SOURCES
+# ABBA, five fingers a unit, in one well with a tap row above
+set db 50.0
+set dt [expr {$db + 20.0}]
+set ys [dict create vdd [expr {$db + 2.0}] dm [expr {$db + 7.0}] dd [expr {$db + 13.0}]]
+set ys2 [dict create vdd [expr {$db + 18.0}]]
+set x [expr {$array_center - (4 * 6.74 + 3 * 0.5) / 2}]
+set x_first $x
+set unit 0
+foreach kind {a b b a} {
+    set cx [expr {$x + 3.37}]
+    set name "src_$unit"
+    place $name source $cx [expr {$db + 10.0}]
+    if {$kind eq "a"} {
+        stripes $name {vdd dm vdd dm vdd dm} $ys
+    } else {
+        stripes $name {vdd dd vdd dd vdd dd} $ys
+    }
+    stripes $name {vdd - vdd - vdd -} $ys2
+    gate $name top 71.0
+    set x [expr {$x + 6.74 + 0.5}]
+    incr unit
+}
+set x_last [expr {$x - 0.5}]
+rect metal1 [expr {$x_first + 0.3}] [expr {$dt + 0.21}] [expr {$x_last - 0.3}] [expr {$dt + 0.38}]
+track vdd [expr {$db + 2.0}] $x_first $x_last 0.8
+track vdd [expr {$db + 18.0}] $x_first $x_last 0.8
+track dm [expr {$db + 7.0}] $x_first $x_last 0.4
+track dd [expr {$db + 13.0}] $x_first $x_last 0.4
+track pgate 71.0 $x_first $x_last
+tap n [expr {$x_first + 0.5}] 72.115 [expr {$x_last - 0.5}] 72.285
+foreach xv [list [expr {$x_first + 1.0}] [expr {$x_last - 1.0}]] {
+    via1 $xv 72.2
+}
+track vdd 72.2 [expr {$x_first + 1.0}] $x_last
+tap n [expr {$x_first + 0.5}] 49.115 [expr {$x_last - 0.5}] 49.285
+via1 [expr {$x_last - 1.0}] 49.2
+track vdd 49.2 [expr {$x_last - 1.0}] $x_last
+rect nwell [expr {$x_first - 0.4}] 48.6 [expr {$x_last + 0.4}] 72.9
+
+# RESISTORS
+# Rf and loads of the two TIAs side by side, with a dummy at each end tied to a supply
+set xs {1.0 4.0 7.0 10.0}
+foreach name {rfdl rfa rfb rfdr} cx $xs {
+    place $name rf $cx 18.1
+}
+foreach name {ldl lda ldb ldr} cx $xs {
+    place $name load $cx 42.0
+}
+jumper rfdl -1
+jumper rfdr 1
+jumper ldl -1
+jumper ldr 1
+
+# Rf bottoms on the lowest in and din tracks of the input pair, tops are the rfm and rfd ports
+headvia rfa bottom 0.05
+headvia rfb bottom -0.55
+track vssl [headvia rfdr top 0.0] 10.0 10.0
+track vssl [headvia rfdl top 1.1] 1.0 1.0
+# fbm and fbd brought beside rfm and rfd
+track fbm 33.5 4.6 4.6
+track fbd 32.9 7.6 7.6
+
+# loads from vdd to out and dout
+track out [headvia lda bottom -0.6] 4.0 4.0
+track doutl [headvia ldb bottom 0.9] 7.0 7.0
+foreach name {ldl lda ldb ldr} {
+    headvia $name top 0.0
+}
+track vddl [head lda top] 1.0 10.0
+
+# FILTER
+set filter_x 58.0
+place rfilt filter $filter_x 29.58
+track dout [headvia rfilt bottom 0.0] $filter_x $filter_x
+track ref [headvia rfilt top 0.0] $filter_x $filter_x
+
+# capacitor: bottom plate on vss through metal3 below it, top plate up through metal4
+set cap_x [expr {59.5 + 25.93}]
+place cfilt cap $cap_x 25.2
+rect metal3 70.0 -1.5 72.0 0.5
+via2 71.0 -1.0
+track vss -1.0 71.0 71.0
+rect metal4 61.0 49.0 63.0 52.8
+via3 62.0 52.4
+via2 62.0 52.4
+rect metal3 61.7 52.1 62.3 52.7
+track ref 52.4 62.0 62.0
+
+# FAST SWITCH AND CONTROL INVERTERS
+# left to right: switch, its half-size dummy, inverter 2, inverter 1
+set xsw 61.0
+set xsd 62.6
+set xi2 64.2
+set xi1 65.8
+set yn 55.0
+set yp 59.0
+place sw switch $xsw 60.0
+place swd swdummy $xsd 60.8
+place invn2 invn $xi2 $yn
+place invp2 invp $xi2 $yp
+place invn1 invn $xi1 $yn
+place invp1 invp $xi1 $yp
+
+# inverter gates between the n and p pads
+foreach xc [list $xi1 $xi2] {
+    rect metal1 [expr {$xc - 0.145}] [expr {$yn + 0.41}] [expr {$xc + 0.145}] [expr {$yp - 0.705}]
+}
+# outputs on metal3 between the right stripes
+foreach xc [list $xi1 $xi2] {
+    set xo [expr {$xc + 0.22}]
+    via1 $xo $yn
+    via2 $xo $yn
+    via1 $xo $yp
+    via2 $xo $yp
+    rect metal3 [expr {$xo - 0.2}] $yn [expr {$xo + 0.2}] $yp
+}
+# supplies through the outer stripes, vss rail below and vdd rail above
+foreach xc [list $xi1 $xi2] {
+    rect metal1 [expr {$xc - 0.335}] [expr {$yn - 1.2}] [expr {$xc - 0.105}] $yn
+    rect metal1 [expr {$xc - 0.335}] $yp [expr {$xc - 0.105}] [expr {$yp + 3.5}]
+}
+set rail_left [expr {$xsw - 1.0}]
+set rail_right [expr {$xi1 + 0.8}]
+tap p $rail_left [expr {$yn - 1.285}] $rail_right [expr {$yn - 1.115}]
+tap n $rail_left [expr {$yp + 3.415}] $rail_right [expr {$yp + 3.585}]
+via1 [expr {$rail_left + 0.3}] [expr {$yn - 1.2}]
+via1 [expr {$rail_left + 0.3}] [expr {$yp + 3.5}]
+track vss [expr {$yn - 1.2}] [expr {$rail_left + 0.3}] [expr {$rail_left + 0.3}]
+track vdd [expr {$yp + 3.5}] [expr {$rail_left + 0.3}] [expr {$rail_left + 0.3}]
+rect nwell [expr {$rail_left - 0.5}] [expr {$yp - 1.4}] [expr {$rail_right + 0.5}] [expr {$yp + 4.3}]
+
+# fastb from inverter 1 to inverter 2 and the switch, fastl from inverter 2 to the dummy
+set y_fastb [expr {$yn + 1.5}]
+set y_fastl [expr {$yn + 2.3}]
+rect metal2 $xsw [expr {$y_fastb - 0.15}] [expr {$xi1 + 0.22}] [expr {$y_fastb + 0.15}]
+via2 [expr {$xi1 + 0.22}] $y_fastb
+via1 $xi2 $y_fastb
+rect metal1 [expr {$xsw - 0.13}] [expr {$y_fastb - 0.18}] [expr {$xsw + 0.13}] [expr {60.0 - 1.5 - 0.21}]
+via1 $xsw $y_fastb
+rect metal2 $xsd [expr {$y_fastl - 0.15}] [expr {$xi2 + 0.22}] [expr {$y_fastl + 0.15}]
+via2 [expr {$xi2 + 0.22}] $y_fastl
+rect metal1 [expr {$xsd - 0.13}] [expr {$y_fastl - 0.18}] [expr {$xsd + 0.13}] [expr {60.8 - 0.75 - 0.21}]
+via1 $xsd $y_fastl
+
+# switch between dout and ref, dummy with both ends on ref
+set y_ref 60.8
+set y_dout 59.2
+via1 [stripe sw 0] $y_dout
+via1 [stripe sw 1] $y_ref
+via1 [stripe swd 0] $y_ref
+via1 [stripe swd 1] $y_ref
+track dout $y_dout [stripe sw 0] [stripe sw 0]
+track ref $y_ref [stripe swd 1] [stripe swd 1]
+
+draw_columns
+
+# PORTS
+port vdd metal3 $column(vdd) 45.0
+port vss metal1 30.0 $ring_bottom
+port in metal3 $column(in) 20.0
+port out metal3 $column(out) 35.0
+port ref metal3 $column(ref) 56.0
+port ngate metal3 $column(ngate) 47.65
+port pgate metal3 $column(pgate) 71.0
+port cgate metal3 $column(cgate) 32.0
+port fast metal1 $xi1 [expr {$yn + 1.0}]
+port fbm metal2 4.6 33.5
+port rfm metal1 4.0 [head rfa top]
+port fbd metal2 7.6 32.9
+port rfd metal1 7.0 [head rfb top]
+
+# OUTPUT
+select top cell
+puts "rx_core bounding box (internal units): [box values]"
+file mkdir [file dirname $out_gds]
+gds write $out_gds
+quit -noprompt
