@@ -17,12 +17,11 @@ xpre vdd vss outp outn prep pren nbias cal preamp
 xlatch vdd vss prep pren strobe dec strongarm
 
 * WIRE LOADS
-* estimates at 0.1 fF/um of met1 and met2 over substrate, from the floorplan lengths
+* estimates at 0.1 fF/um of met1 and met2 over substrate, from the floorplan lengths between
+* blocks; the core's own wiring is in its extracted layout
 cwin in vss 8f
 cwout out vss 6f
 cwref ref vss 6f
-cwfbm rfm vss 4f
-cwfbd rfd vss 4f
 cwnb nbias vss 20f
 cwpb pbias vss 20f
 cwvc vcas vss 10f
