@@ -26,6 +26,10 @@ $(LAYOUT_GDS): layout/rx_core.tcl
 
 layout: $(LAYOUT_GDS)
 
+# Picture of the drawn core for doc/layout.rst, drawn by KLayout's Python module; not part of CI.
+layout-png: $(LAYOUT_GDS) layout/rx_core_png.py
+	$(PYTHON_EXE) layout/rx_core_png.py $(LAYOUT_GDS) doc/rx_core_layout.png
+
 # MAIN JOB
 # The whole receiver at typical through wake-up, calibration and one 10 uA pulse.
 demo: all
@@ -45,4 +49,4 @@ test: all check
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all layout demo check test clean
+.PHONY: all layout layout-png demo check test clean
