@@ -1,12 +1,7 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rx_core.tcl
-# Coordinates are in um. Rows are wired with vertical metal1 on the device
-# stripes, horizontal metal2 tracks and vertical metal3 columns at the sides.
-
 set out_gds [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/layout/rx_core.gds"}]
 
 # DEVICE TYPES
-# name {generator w l nf extra}; shift is how far a cell's diffusion centre sits above its origin
+# name {generator w l nf extra}, sizes in um as everywhere below
 set types {
     input   {sky130_fd_pr__nfet_01v8_lvt 10 0.15 4 {}}
     inend   {sky130_fd_pr__nfet_01v8_lvt 10 0.15 2 {}}
@@ -24,6 +19,7 @@ set types {
     cap     {sky130_fd_pr__cap_mim_m3_1 50 50 0 {}}
 }
 
+# Cells drawn without one row of gate contacts have their diffusion off centre by this much.
 array set shift {invp 0.18 invn -0.155 switch 0.18 swdummy 0.18}
 
 # HELPERS
@@ -425,7 +421,7 @@ foreach xt [list [expr {$x_first - 1.0}] [expr {$x_last + 1.0}]] {
 }
 
 # PFET SOURCES
-# ABBA, five fingers a unit, in one well with a tap row above
+# ABBA, five fingers a unit, in one well with a tap row below and above
 set db 50.0
 set dt [expr {$db + 20.0}]
 set ys [dict create vdd [expr {$db + 2.0}] dm [expr {$db + 7.0}] dd [expr {$db + 13.0}]]
