@@ -8,8 +8,9 @@ which ``make all`` builds and no commit holds. ``make layout-png`` redraws
 ``doc/rx_core_layout.png`` from that GDS with ``layout/rx_core_png.py`` (KLayout's Python
 module).
 
-Unless stated otherwise, the figures below come from commit 338c545, whose
-``layout/rx_core.tcl`` is unchanged since a513a8c. "Extracted" means the receiver benches ran
+Unless stated otherwise, the figures below come from commit 338c545. Its
+``layout/rx_core.tcl`` draws the same geometry as at a513a8c and at 7544e11, which changed
+only comments. "Extracted" means the receiver benches ran
 with the extracted core and the schematics of every other block. "Schematic" means the same
 bench run with ``--schematic``.
 
@@ -247,7 +248,7 @@ track. DRC and LVS still pass, and the extracted coupling from ``in`` to ``out``
 nothing to 11.3 fF. It is listed in ``signoff/mazlit.toml`` with ``build = "make
 layout"`` and ``fails = "spec:bandwidth"``.
 
-In a copy of commit 338c545 outside the repository, with the patch applied and ``make layout``
-run, the ac bench gave 241.2 MHz at ss_hot, below the 250 MHz row. The same change in a scratch
+In a copy of commit 7544e11 outside the repository, with the patch applied and ``make layout``
+run, DRC and LVS passed and the ac bench gave 241.2 MHz at ss_hot, below the 250 MHz row. The same change in a scratch
 copy of 3bfc956 gave 242.8 MHz at ss_cold. The fault's own signoff run, which repeats the row at
 all four corners, was not run.
