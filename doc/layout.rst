@@ -10,9 +10,8 @@ module).
 
 Unless stated otherwise, the figures below come from commit 338c545. Its
 ``layout/rx_core.tcl`` draws the same geometry as at a513a8c and at 7544e11, which changed
-only comments. "Extracted" means the receiver benches ran
-with the extracted core and the schematics of every other block. "Schematic" means the same
-bench run with ``--schematic``.
+only comments. "Extracted" means the receiver benches ran with the extracted core and the
+schematics of every other block. "Schematic" means the same bench run with ``--schematic``.
 
 .. image:: rx_core_layout.png
    :width: 100%
@@ -34,8 +33,9 @@ switch, its half-size dummy and the two control inverters.
 
 The wiring follows one rule everywhere. Device stripes and gate straps are metal1, every row
 has horizontal metal2 tracks, and the tracks reach vertical metal3 columns in a channel on each
-side. Nets of the main TIA (``in``, ``out``, the loads and Rf) use the left channel. Bias lines,
-supplies, ``dm``, ``dd`` and the filter nets use the right channel. Metal4 is used only to
+side. The left channel serves the nets that reach the resistors (``in``, ``din``, ``out``,
+``dout``, ``fbm``, ``fbd`` and the supplies of the resistor dummies). Bias lines, supplies,
+``dm``, ``dd`` and the filter nets use the right channel. Metal4 is used only to
 bring the capacitor's top plate out to ``ref``. Substrate taps run beside the cascode and
 follower rows and join the ring, so the latch-up distance rules hold.
 
