@@ -6,21 +6,24 @@ Power-down supply current of the whole receiver, enable low with the 50 MHz cloc
 .include ctrl.spice
 .include burst.spice
 
-* DARK
-ipd 0 anode 0
+* DARK, THEN 18 UA OF LIGHT
+ipd 0 anode pwl(0 0 1.5u 0 1.51u 18u)
 
 .control
 set num_threads=1
-save v(on) v(clk) i(vsupply)
-tran 200p 1.5u
+save v(on) v(clk) v(in) i(vsupply)
+tran 200p 2u
 meas tran isup avg i(vsupply) from=1u to=1.5u
-meas tran onmax max v(on) from=1u to=1.5u
+meas tran onmax max v(on) from=1u to=2u
 meas tran clkswing pp v(clk) from=1u to=1.5u
+meas tran inlight max v(in) from=1.8u to=2u
 let idd_ua = -isup*1e6
 let on_max_v = onmax
 let clk_swing_v = clkswing
 echo "idd_ua = $&idd_ua"
 echo "on_max_v = $&on_max_v"
 echo "clk_swing_v = $&clk_swing_v"
+let in_light_v = inlight
+echo "in_light_v = $&in_light_v"
 .endc
 .end
