@@ -17,7 +17,7 @@ bd4 d4 0 v={vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32
 bd5 d5 0 v={vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
 
 * BLOCKS
-* out is held at the TIA input level, 0.58 to 0.67 V over the corners
+* out is held at the TIA input level, 0.55 to 0.67 V over the corners
 xbias vdd 0 on nbias pbias vcas bias
 xdac vdd 0 out pbias nbias on cal d5 d4 d3 d2 d1 d0 dac
 vout out 0 {vin}
