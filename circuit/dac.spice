@@ -82,16 +82,15 @@ xmwindowbp windowb window vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436
 xmwindowbn windowb window vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SOURCE REFERENCE
-* Eight degenerated units carry 7 uA from nbias, and the sink reference takes its current from
-* pbias, so each reference is one mirror step from a bias line. The unit gate sits only 0.1 to
+* Eight degenerated units carry 6.7 uA from nbias. The unit gate sits only 0.1 to
 * 0.3 V above vss under the 0.5 V source drop, too low for the feeder to stay saturated, so the
 * reference drain drives the gate line through a follower instead of a diode connection.
-xmnfeed4 pdrain nbias nfeed3 vss sky130_fd_pr__nfet_01v8 w=6.541 l=1 ad=1.8969 as=1.8969 pd=13.662 ps=13.662 $ 7 uA, a stack of l=1 devices holds its ratio to nbias within 2% over corners
-xmnfeed3 nfeed3 nbias nfeed2 vss sky130_fd_pr__nfet_01v8 w=6.541 l=1 ad=1.8969 as=1.8969 pd=13.662 ps=13.662
-xmnfeed2 nfeed2 nbias nfeed1 vss sky130_fd_pr__nfet_01v8 w=6.541 l=1 ad=1.8969 as=1.8969 pd=13.662 ps=13.662
-xmnfeed1 nfeed1 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.541 l=1 ad=1.8969 as=1.8969 pd=13.662 ps=13.662
+xmnfeed4 pdrain nbias nfeed3 vss sky130_fd_pr__nfet_01v8 w=6.229 l=1 ad=1.8064 as=1.8064 pd=13.038 ps=13.038 $ 6.7 uA, a stack of l=1 devices holds its ratio to nbias within 3% over corners
+xmnfeed3 nfeed3 nbias nfeed2 vss sky130_fd_pr__nfet_01v8 w=6.229 l=1 ad=1.8064 as=1.8064 pd=13.038 ps=13.038
+xmnfeed2 nfeed2 nbias nfeed1 vss sky130_fd_pr__nfet_01v8 w=6.229 l=1 ad=1.8064 as=1.8064 pd=13.038 ps=13.038
+xmnfeed1 nfeed1 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.229 l=1 ad=1.8064 as=1.8064 pd=13.038 ps=13.038
 xmpref pdrain pfollow pref vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.35 nf=8 ad=0.7308 as=0.9135 pd=7.36 ps=9.2 $ 8 units
-xrpref vdd pref vss sky130_fd_pr__res_high_po w=0.35 l=70.83 $ 71.4 kohm
+xrpref vdd pref vss sky130_fd_pr__res_high_po w=0.35 l=74.41 $ 75 kohm
 xmfollow vdd pdrain pfollow vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inside the loop, so its offset does not reach the units
 xrfollowload pfollow followtail vss sky130_fd_pr__res_high_po w=0.35 l=79.44 $ 1 to 3 uA
 xmfollowen followtail awake vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -108,36 +107,41 @@ xcpfilter pgate vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 130 kHz
 * current of as many narrow ones. Its source resistor drops 0.5 V at 27 C, so the resistor noise
 * sets the current noise, and the short units keep their gate capacitance from bypassing the
 * resistor below 250 MHz.
-xrbit5 vdd source5 vss sky130_fd_pr__res_high_po w=0.35 l=16.99 $ 17.9 kohm, 32 units
-xmbit5 drain5 pgate source5 vdd sky130_fd_pr__pfet_01v8 w=20.16 l=0.35 nf=32 ad=2.9232 as=3.1059 pd=29.44 ps=31.28 $ 0.88 uA per unit
+xrbit5 vdd source5 vss sky130_fd_pr__res_high_po w=0.35 l=17.88 $ 18.75 kohm, 32 units
+xmbit5 drain5 pgate source5 vdd sky130_fd_pr__pfet_01v8 w=20.16 l=0.35 nf=32 ad=2.9232 as=3.1059 pd=29.44 ps=31.28 $ 0.83 uA per unit
 xmout5 out sel5 drain5 vss sky130_fd_pr__nfet_01v8_lvt w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36 $ lvt, the regular device cut bit 5 off above 0.70 V at ss_cold
 xmdump5 vss d5b drain5 vss sky130_fd_pr__nfet_01v8_lvt w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
-xrbit4 vdd source4 vss sky130_fd_pr__res_high_po w=0.35 l=34.93 $ 35.7 kohm, 16 units
+xrbit4 vdd source4 vss sky130_fd_pr__res_high_po w=0.35 l=36.73 $ 37.5 kohm, 16 units
 xmbit4 drain4 pgate source4 vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.35 nf=16 ad=1.4616 as=1.6443 pd=14.72 ps=16.56
 xmout4 out sel4 drain4 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
 xmdump4 vss d4b drain4 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
-xrbit3 vdd source3 vss sky130_fd_pr__res_high_po w=0.35 l=70.83 $ 71.4 kohm, 8 units
+xrbit3 vdd source3 vss sky130_fd_pr__res_high_po w=0.35 l=74.41 $ 75 kohm, 8 units
 xmbit3 drain3 pgate source3 vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.35 nf=8 ad=0.7308 as=0.9135 pd=7.36 ps=9.2
 xmout3 out sel3 drain3 vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 xmdump3 vss d3b drain3 vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-xrbit2 vdd source2 vss sky130_fd_pr__res_high_po w=0.35 l=142.62 $ 143 kohm, 4 units
+xrbit2 vdd source2 vss sky130_fd_pr__res_high_po w=0.35 l=149.79 $ 150 kohm, 4 units
 xmbit2 drain2 pgate source2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.35 nf=4 ad=0.3654 as=0.5481 pd=3.68 ps=5.52
 xmout2 out sel2 drain2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdump2 vss d2b drain2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrbit1 vdd source1 vss sky130_fd_pr__res_high_po w=0.35 l=286.18 $ 286 kohm, 2 units
+xrbit1 vdd source1 vss sky130_fd_pr__res_high_po w=0.35 l=300.54 $ 300 kohm, 2 units
 xmbit1 drain1 pgate source1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 nf=2 ad=0.1827 as=0.3654 pd=1.84 ps=3.68
 xmout1 out sel1 drain1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdump1 vss d1b drain1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrbit0 vdd source0 vss sky130_fd_pr__res_high_po w=0.35 l=573.34 $ 571 kohm, 1 unit
+xrbit0 vdd source0 vss sky130_fd_pr__res_high_po w=0.35 l=602.05 $ 600 kohm, 1 unit
 xmbit0 drain0 pgate source0 vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.35 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 xmout0 out sel0 drain0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdump0 vss d0b drain0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SINK REFERENCE
-xmpfeed4 ndiode pbias pfeed3 vdd sky130_fd_pr__pfet_01v8 w=15.34 l=1 ad=4.4486 as=4.4486 pd=31.26 ps=31.26 $ 7.25 uA from pbias, stacked as the nbias feeder
-xmpfeed3 pfeed3 pbias pfeed2 vdd sky130_fd_pr__pfet_01v8 w=15.34 l=1 ad=4.4486 as=4.4486 pd=31.26 ps=31.26
-xmpfeed2 pfeed2 pbias pfeed1 vdd sky130_fd_pr__pfet_01v8 w=15.34 l=1 ad=4.4486 as=4.4486 pd=31.26 ps=31.26
-xmpfeed1 pfeed1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=15.34 l=1 ad=4.4486 as=4.4486 pd=31.26 ps=31.26
+* The sink reference is fed from nbias by a stack equal to the source feeder and turned round by
+* a pfet mirror, so the sink follows the units over the corners. Fed from pbias it lost 7% against
+* them at ss_cold.
+xmsfeed4 smirror nbias sfeed3 vss sky130_fd_pr__nfet_01v8 w=6.456 l=1 ad=1.8722 as=1.8722 pd=13.492 ps=13.492 $ 3.6% above the source feeder, so the sink is 32 units
+xmsfeed3 sfeed3 nbias sfeed2 vss sky130_fd_pr__nfet_01v8 w=6.456 l=1 ad=1.8722 as=1.8722 pd=13.492 ps=13.492
+xmsfeed2 sfeed2 nbias sfeed1 vss sky130_fd_pr__nfet_01v8 w=6.456 l=1 ad=1.8722 as=1.8722 pd=13.492 ps=13.492
+xmsfeed1 sfeed1 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.456 l=1 ad=1.8722 as=1.8722 pd=13.492 ps=13.492
+xmsmirror smirror smirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmscopy ndiode smirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnref ndiode ndiode nref vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=4 ad=0.435 as=0.6525 pd=4.16 ps=6.24 $ a quarter of the sink
 xrnref nref vss vss sky130_fd_pr__res_high_po w=0.35 l=36.15 $ 36.9 kohm
 xrnfilter ndiode ngate vss sky130_fd_pr__res_high_po w=0.35 l=1205.07 $ 1200 kohm
@@ -149,7 +153,7 @@ xcnfilter ngate vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 270 kHz
 * The drop on xrsink is the largest that leaves the sink saturated with out at 0.45 V and 85 C.
 xmsink out ngate sinksource vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=16 ad=1.74 as=1.9575 pd=16.64 ps=18.72 $ 32 units, 30 uA, Vdsat 0.1 V
 xrsink sinksource vss vss sky130_fd_pr__res_high_po w=0.35 l=8.31 $ 9.2 kohm, 30 uA
-xmhalf halfdrain ngate halfsource vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ half unit, 0.44 uA
+xmhalf halfdrain ngate halfsource vss sky130_fd_pr__nfet_01v8 w=1.45 l=4 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 $ half unit, 0.42 uA
 xrhalf halfsource vss vss sky130_fd_pr__res_high_po w=0.35 l=743.46 $ 741 kohm
 xmcal out calon halfdrain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * The half unit is steered to vdd while cal is low instead of being cut off. Cut off, its drain
