@@ -93,3 +93,45 @@ Benches
   ``fast``, where the switch's own transition kicks ``dout`` for a few hundred picoseconds, and
   read -3.4 mV at ff_hot. It is now taken 1 ns ahead of the edge (-0.04 mV at ff_hot), and the
   error that the search sees is printed as ``ref_hold_mv`` at the last strobe (-0.13 mV).
+
+Second cut
+----------
+
+These were met while the DAC range and the power-down input were reworked after the review of
+the first cut. The runs are ``signoff sim`` or scratch decks on the schematic, at the commit
+named.
+
+- **DAC range short at the cold corners.** The unit follows VT/R, so the dac bench on the
+  circuit of 1eeea0b gave 14.5 uA of sink at code 0 and 15.4 uA of source at code 63 at ss_cold,
+  and 18.2 uA of source at ss_hot. The unit is now 0.83 uA nominal and the sink 32 units, for
+  21.0 and 20.3 uA at ss_cold (dac, ss_cold, 97be1d6).
+- **Sink drifted against the units.** With its reference fed from ``pbias``, the sink was 29.9
+  units at ss_cold and 33.9 units at ff_hot (dac, 3193b0a). ``pbias`` runs at 0.875 of ``nbias``
+  at ss_cold and 0.941 at ff_hot (scratch operating point, 3193b0a), and the range at ss_cold
+  had to be bought with a larger unit. Both references now take their current from ``nbias``,
+  and the sink is 32.0 to 32.3 units (dac, all corners, 97be1d6).
+- **Unbalanced code 32 cost bandwidth.** In an intermediate sizing the sink exceeded 32 units
+  by 2.45 uA at ss_hot. The DC current through Rf moved the output levels, and ac.bw_mhz fell
+  from 287 to 278 MHz (ac, ss_hot, scratch copy). The same deck with 2.45 uA of DC photocurrent
+  added gave 290 MHz. At 3193b0a the sink was 1.0 uA over and gave 285 MHz, and with the
+  balanced sink of 97be1d6 the bandwidth is 288 MHz (ac, ss_hot).
+- **Bit switches cut the sources off near 0.70 V.** A regular nfet switch with its gate at vdd
+  and its source at ``in`` ran out of gate drive at ss_cold, where the TIA holds ``in`` at
+  0.67 V. With all bits on, the output current of an intermediate sizing fell from 20.3 uA at
+  0.68 V to 13.9 uA at 0.74 V (scratch sweep, ss_cold). The dac bench held ``out`` at 0.62 V
+  and did not show it. The switches are now nfet_01v8_lvt, and the bench prints the change of
+  both full-scale currents from 0.5 to 0.75 V, under 3% at every corner (dac, 97be1d6).
+- **An input clamp drew 122 uA in power-down.** An nfet from ``in`` to vss, gated by the DAC's
+  ``sleep``, was tried for the light in power-down. The main follower still conducts there,
+  because its gate ``out`` sits at vdd through the load resistor, so it drove the clamp through
+  Rf: pd.idd_ua rose to 122 uA at ff_hot and 81 uA at ss_cold, and ``in`` sat at 0.49 V under
+  18 uA at ff_hot (pd, scratch copy with the clamp). The clamp is not in the design. It needs
+  the follower cut off in power-down, which is open.
+
+Benches (second cut)
+--------------------
+
+- **Control vectors lost between analyses.** A vector made with ``let`` belongs to the plot of
+  the last analysis, so the code sweep's results were gone once the next ``dc`` ran. The dac
+  bench carries values from one analysis to the next in ``set`` variables.
+

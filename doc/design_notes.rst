@@ -34,15 +34,126 @@ Signal path
 Bias and DAC
 ------------
 
-- **Crossed references in the DAC.** The pfet sources take their reference current from
-  ``nbias`` and the nfet sink from ``pbias``, so each reference is one mirror step from a bias
-  line.
+- **DAC unit and range.** The unit follows VT/R, so it is smallest at ss_cold. It is 0.83 uA
+  nominal (0.85 uA at tt), which leaves about 5% over the +-20 uA range at ss_cold, and the sink
+  is 32 units. The bits are multi-finger pfets of 0.63 um fingers under a 0.5 V source drop.
+  The figures below are from the dac bench (``signoff sim``, schematic, commit 97be1d6) with
+  ``out`` held at 0.62 V and ``cal`` low.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner
+       - sink at code 0 (uA)
+       - source at code 63 (uA)
+       - LSB (uA)
+       - largest DNL (LSB)
+       - smallest step (uA)
+       - half unit (uA)
+     * - tt
+       - 27.2
+       - 26.3
+       - 0.850
+       - 0.006
+       - 0.844
+       - 0.414
+     * - ss_cold
+       - 21.0
+       - 20.3
+       - 0.655
+       - 0.031
+       - 0.648
+       - 0.327
+     * - ss_hot
+       - 26.8
+       - 25.5
+       - 0.831
+       - 0.056
+       - 0.825
+       - 0.402
+     * - ff_hot
+       - 36.5
+       - 35.4
+       - 1.141
+       - 0.029
+       - 1.108
+       - 0.544
+
+  Both full-scale currents move by less than 3% with ``out`` anywhere from 0.5 to 0.75 V at
+  every corner. The TIA holds ``in`` at 0.55 V (ff_hot) to 0.67 V (ss_cold), from a scratch
+  operating point of the receiver at code 32 (97be1d6).
+- **DAC references from one line.** The source reference and the sink reference both take their
+  current from ``nbias`` through equal stacks of four l=1 nfets, and the sink's is turned round
+  by a pfet mirror. The sink then stays within 1% of 32 units at every corner, so code 32 leaves
+  at most about 0.2 uA through Rf and the range is the same both ways.
+- **Bit switches.** The switches that steer each bit to ``in`` or to vss are nfet_01v8_lvt. A
+  regular nfet with its gate at vdd and its source at ``in`` runs out of gate drive near 0.70 V
+  at ss_cold.
 - **Settling window.** The DAC gate lines are filtered at 130 and 270 kHz to keep the bias noise
   out of ``in``. For 0.7 to 1.0 us after ``on`` rises, the filter resistors are bypassed so the
   lines settle from power-down before the search. The window closes about 170 ns before the
   first strobe at ss_hot.
 - **Half-unit sink.** The half unit is steered to vdd while ``cal`` is low, so that its gate
   charge stays put when ``cal`` falls.
+
+
+Offset budget
+-------------
+
+The calibrated offset is the sum of half a DAC step at the output, the comparator offset and
+the error of the reference that the search compares against. The step is the LSB of the dac
+bench times the transimpedance of the ac bench, both on the schematic at commit 97be1d6. It
+follows VT, so it is largest at 85 C. For the comparator we take 3 sigma of the 0.82 mV rms
+found in 20 mismatch samples of the first cut, 2.46 mV. The reference error is ``ref_hold_mv``
+of the wake bench, the difference between ``ref`` and the dummy output at the last strobe
+(97be1d6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - LSB (uA)
+     - transimpedance (dBohm)
+     - half step (mV)
+     - reference error (mV)
+     - sum with 2.46 mV (mV)
+   * - tt
+     - 0.850
+     - 72.77
+     - 1.85
+     - -0.41
+     - 4.72
+   * - ss_cold
+     - 0.655
+     - 73.86
+     - 1.61
+     - -1.12
+     - 5.20
+   * - ss_hot
+     - 0.831
+     - 74.41
+     - 2.18
+     - -1.51
+     - 6.15
+   * - ff_hot
+     - 1.141
+     - 71.45
+     - 2.13
+     - -0.13
+     - 4.72
+
+The half step stays within the 2.2 mV that the plan allows at 85 C. It cannot drop much
+further, because the LSB at ss_cold has only about 5% over the +-20 uA range, and the step at
+85 C is tied to it by the VT/R tracking. Added linearly, the three terms reach 6.15 mV at ss_hot,
+which leaves no margin to the 6 mV limit. The largest excess over the plan is the reference
+error, which the plan put at 1.0 mV with settling and drift. It is the same with the first-cut
+DAC (-1.55 mV, wake, ss_hot, 1eeea0b), so it does not come from the DAC.
+
+The linear sum is a bound, since the half step and the comparator offset are independent and
+the search compares against the reference as it stands at each strobe. The cal bench with 16 mismatch
+samples gave offsets from -2.69 to 3.01 mV (1.48 mV rms) at tt and from -2.79 to 2.48 mV
+(1.34 mV rms) at ss_hot, both at 97be1d6. The cal bench was not run at ss_cold or ff_hot with
+this DAC.
 
 Logic
 -----
