@@ -151,8 +151,8 @@ xcnfilter ngate vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 270 kHz
 
 * SINK
 * The drop on xrsink is the largest that leaves the sink saturated with out at 0.45 V and 85 C.
-xmsink out ngate sinksource vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=16 ad=1.74 as=1.9575 pd=16.64 ps=18.72 $ 32 units, 30 uA, Vdsat 0.1 V
-xrsink sinksource vss vss sky130_fd_pr__res_high_po w=0.35 l=8.31 $ 9.2 kohm, 30 uA
+xmsink out ngate sinksource vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=16 ad=1.74 as=1.9575 pd=16.64 ps=18.72 $ 32 units, 27 uA, Vdsat 0.1 V
+xrsink sinksource vss vss sky130_fd_pr__res_high_po w=0.35 l=8.31 $ 9.2 kohm
 xmhalf halfdrain ngate halfsource vss sky130_fd_pr__nfet_01v8 w=1.45 l=4 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 $ half unit, 0.42 uA
 xrhalf halfsource vss vss sky130_fd_pr__res_high_po w=0.35 l=743.46 $ 741 kohm
 xmcal out calon halfdrain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

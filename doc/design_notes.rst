@@ -150,10 +150,33 @@ error, which the plan put at 1.0 mV with settling and drift. It is the same with
 DAC (-1.55 mV, wake, ss_hot, 1eeea0b), so it does not come from the DAC.
 
 The linear sum is a bound, since the half step and the comparator offset are independent and
-the search compares against the reference as it stands at each strobe. The cal bench with 16 mismatch
-samples gave offsets from -2.69 to 3.01 mV (1.48 mV rms) at tt and from -2.79 to 2.48 mV
-(1.34 mV rms) at ss_hot, both at 97be1d6. The cal bench was not run at ss_cold or ff_hot with
-this DAC.
+the search compares against the reference as it stands at each strobe. The cal bench with 16
+mismatch samples gave the offsets below (schematic, 97be1d6). The worst is 3.01 mV, against
+3.08 mV with the first-cut DAC in the last full run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - offset after calibration (mV)
+     - rms (mV)
+     - codes
+   * - tt
+     - -2.69 to 3.01
+     - 1.48
+     - 29 to 35
+   * - ss_cold
+     - -2.48 to 2.33
+     - 1.26
+     - 29 to 36
+   * - ss_hot
+     - -2.79 to 2.48
+     - 1.34
+     - 30 to 35
+   * - ff_hot
+     - -2.50 to 1.96
+     - 1.47
+     - 30 to 34
 
 Logic
 -----
