@@ -152,7 +152,7 @@ DAC (-1.55 mV, wake, ss_hot, 1eeea0b), so it does not come from the DAC.
 The linear sum is a bound, since the half step and the comparator offset are independent and
 the search compares against the reference as it stands at each strobe. The cal bench with 16
 mismatch samples gave the offsets below (schematic, 97be1d6). The worst is 3.01 mV, against
-3.08 mV with the first-cut DAC in the last full run.
+3.08 mV with the first-cut DAC in the full run of 5da0075.
 
 .. list-table::
    :header-rows: 1
