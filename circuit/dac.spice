@@ -168,4 +168,7 @@ xmpdpfollow pfollow awake vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436
 xmpdpgate pgate awake vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmpdndiode ndiode sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpdngate ngate sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Input clamp, so that light in power-down cannot charge the input. It relies on the core's
+* follower headers, which keep the follower from driving the clamp through Rf.
+xmclamp out sleep vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 18 uA at 0.05 to 0.07 V
 .ends dac

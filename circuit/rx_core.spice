@@ -15,7 +15,11 @@ xmmin dm in vss vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=32 ad=46.4 as=49
 xmmcas out cgate dm vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ dm near 0.22 V, small drain on out
 xmmsrc dm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 $ 50 units, 0.5 mA, most of the input device current
 xrmload vdd out vss sky130_fd_pr__res_high_po w=1.41 l=6 $ 1.66 kohm, loop gain near 17, out pole above 1.1 GHz
-xmmfol vdd out fbm vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ wide and lightly biased for a low Vgs
+* The follower drain is fed through a header gated by pgate, which is clamped to vdd while on is
+* low. In power-down the load still holds out at vdd, and without the header the follower drove
+* the DAC's input clamp through Rf.
+xmmfolen folm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ triode at 400 to 580 ohm and 25 to 32 mV, half the width cost 3.6 MHz at ss_hot
+xmmfol folm out fbm vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ wide and lightly biased for a low Vgs
 xmmsink fbm ngate vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 6 units, 60 uA
 xrmf rfm in vss sky130_fd_pr__res_high_po w=1.41 l=30 $ 7.2 kohm, input impedance near 400 ohm damps the inductor
 
@@ -24,7 +28,8 @@ xmdin dd din vss vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=32 ad=46.4 as=4
 xmdcas dout cgate dd vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ as main
 xmdsrc dd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 $ as main
 xrdload vdd dout vss sky130_fd_pr__res_high_po w=1.41 l=6 $ as main
-xmdfol vdd dout fbd vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ as main
+xmdfolen fold pgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ as main
+xmdfol fold dout fbd vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ as main
 xmdsink fbd ngate vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ as main
 xrdf rfd din vss sky130_fd_pr__res_high_po w=1.41 l=30 $ as main
 

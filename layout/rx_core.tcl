@@ -9,6 +9,7 @@ set types {
     follow  {sky130_fd_pr__nfet_01v8 8 0.15 4 {}}
     sink    {sky130_fd_pr__nfet_01v8 6 1 2 {}}
     source  {sky130_fd_pr__pfet_01v8 20 1 5 {}}
+    header  {sky130_fd_pr__pfet_01v8 5 0.35 4 {}}
     invp    {sky130_fd_pr__pfet_01v8 1 0.15 1 {topc 0}}
     invn    {sky130_fd_pr__nfet_01v8 0.5 0.15 1 {botc 0}}
     switch  {sky130_fd_pr__pfet_01v8_lvt 3 0.35 1 {topc 0}}
@@ -249,6 +250,9 @@ column doutl 11.0
 column out 17.0
 column din 18.0
 column in 19.0
+# between the two channels, for the follower headers
+column folm 21.0
+column fold 22.0
 # right side
 column dm 48.5
 column dd 49.5
@@ -369,7 +373,7 @@ track cgate 35.35 $x_first $x_last
 # followers ABBA, then the two current sinks
 set db 37.6
 set dt [expr {$db + 8.0}]
-set ys [dict create fbm 38.3 vdd 39.5 fbd 40.7 vss 41.9]
+set ys [dict create fbm 38.3 folm 39.5 fbd 40.7 vss 41.9 fold 43.1]
 set width [expr {4 * 2.21 + 3 * $gap + 1.0 + 2 * 2.87 + $gap}]
 set x [expr {$array_center - $width / 2}]
 set x_first $x
@@ -379,11 +383,11 @@ foreach kind {a b b a} {
     set name "fol_$unit"
     place $name follow $cx [expr {$db + 4.0}]
     if {$kind eq "a"} {
-        stripes $name {fbm vdd fbm vdd fbm} $ys
+        stripes $name {fbm folm fbm folm fbm} $ys
         gate $name bottom 36.75 first
         gate $name top 46.45 last
     } else {
-        stripes $name {fbd vdd fbd vdd fbd} $ys
+        stripes $name {fbd fold fbd fold fbd} $ys
         gate $name bottom 36.15 first
         gate $name top 47.05 last
     }
@@ -406,8 +410,9 @@ foreach kind {a b} {
 }
 set x_last [expr {$x - $gap}]
 track fbm 38.3 $x_first $x_last 0.4
-track {vddl vdd} 39.5 $x_first $x_followers 0.6
+track folm 39.5 $x_first $x_followers 0.6
 track fbd 40.7 $x_first $x_last 0.4
+track fold 43.1 $x_first $x_followers 0.6
 track vss 41.9 $x_followers $x_last 0.6
 track out 36.75 $x_first $x_followers
 track out 46.45 $x_first $x_followers
@@ -459,6 +464,38 @@ tap n [expr {$x_first + 0.5}] 49.115 [expr {$x_last - 0.5}] 49.285
 via1 [expr {$x_last - 1.0}] 49.2
 track vdd 49.2 [expr {$x_last - 1.0}] $x_last
 rect nwell [expr {$x_first - 0.4}] 48.6 [expr {$x_last + 0.4}] 72.9
+
+# FOLLOWER HEADERS
+# ABBA left of the sources in the same well, gates on the pgate track of the sources
+set db 64.0
+set ys [dict create vdd 68.0 folm 66.6 fold 65.2]
+set header_width [expr {4 * 0.64 + 0.29}]
+set x [expr {$x_first - 2.3 - 4 * $header_width - 3 * $gap}]
+set header_first $x
+set unit 0
+foreach kind {a b b a} {
+    set name "hdr_$unit"
+    place $name header [expr {$x + $header_width / 2}] [expr {$db + 2.5}]
+    if {$kind eq "a"} {
+        stripes $name {vdd folm vdd folm vdd} $ys
+    } else {
+        stripes $name {vdd fold vdd fold vdd} $ys
+    }
+    gate $name top 71.0
+    # bottom pads strapped too, each alone is under the metal1 minimum area
+    rect metal1 [expr {[stripe $name 0] + 0.175}] [expr {$db - 0.38}] [expr {[stripe $name 4] - 0.175}] [expr {$db - 0.21}]
+    set x [expr {$x + $header_width + $gap}]
+    incr unit
+}
+set header_last [expr {$x - $gap}]
+track {vddl vdd} 68.0 $header_first $x_first 0.8
+track folm 66.6 $header_first $header_last
+track fold 65.2 $header_first $header_last
+track pgate 71.0 $header_first $x_first
+tap n [expr {$header_first - 0.3}] 72.115 [expr {$header_last + 0.3}] 72.285
+via1 [expr {$header_first + 0.2}] 72.2
+track vdd 72.2 [expr {$header_first + 0.2}] [expr {$header_first + 0.2}]
+rect nwell [expr {$header_first - 0.8}] [expr {$db - 0.8}] [expr {$x_first - 0.3}] 72.9
 
 # RESISTORS
 # Rf and loads of the two TIAs side by side, with a dummy at each end tied to a supply
@@ -578,7 +615,7 @@ track ref $y_ref [stripe swd 1] [stripe swd 1]
 draw_columns
 
 # PORTS
-port vdd metal3 $column(vdd) 45.0
+port vdd metal3 $column(vdd) 60.0
 port vss metal1 30.0 $ring_bottom
 port in metal3 $column(in) 20.0
 port out metal3 $column(out) 35.0
