@@ -135,3 +135,26 @@ Benches (second cut)
   the last analysis, so the code sweep's results were gone once the next ``dc`` ran. The dac
   bench carries values from one analysis to the next in ``set`` variables.
 
+
+Power-down input and reference (second cut)
+-------------------------------------------
+
+- **Reference error taken for switch charge.** The error of ``ref`` at the last strobe grew at
+  the ss corners, which looked like a turn-off kick that the half-size dummy did not cancel.
+  The waveforms (wake, ss_hot, schematic scratch copy, 35ab9ac) show a kick of 0.05 mV. The
+  error is the lag of ``ref`` behind ``dout``, which still drifts because ``pgate`` settles
+  with about 230 ns. The 51 kohm filter resistor in ``corefilter`` drives 1 pF plus 3.6 pF of
+  source gates. A resistor near 12.9 kohm brings ``ref_hold_mv`` within 0.01 mV at every corner
+  in a scratch copy. It is not in the design yet.
+- **Headers slowed the pgate line.** The follower headers add 0.25 pF to ``pgate``, and
+  ``ref_hold_mv`` at ss_hot moved from -1.51 mV (schematic, 97be1d6) to -1.79 mV (schematic,
+  35ab9ac) and -1.99 mV on the extracted core.
+- **vdd port label on nothing.** Once the follower drains left the vdd track at y = 39.5 um,
+  the vdd column began at y = 49.2 um and its label at y = 45 um lay below it. LVS reported
+  the whole supply as an unlabelled well net. The label is now at y = 60 um.
+- **Header gate pads below the metal1 minimum area.** The kit generator contacts an l=0.35
+  gate at both ends, and each bottom pad alone failed met1.6 (48 errors in Magic, 16 in
+  KLayout). A metal1 strap now joins the bottom pads of each header unit.
+- **Header column in the path of the layout fault.** A ``folm`` column at x = 20 um would have
+  overlapped the ``out`` column that the layout fault moves to x = 19.7 um and shorted the two
+  nets in the faulty copy. The header columns are at 21 and 22 um.

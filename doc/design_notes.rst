@@ -187,3 +187,122 @@ Logic
 - **Sequence times.** ``on`` and ``cal`` rise at the first edge after the synchroniser releases,
   40 to 60 ns after ``en``, so ``ready`` comes 1480 to 1500 ns after ``en`` depending on the
   clock phase (1485 ns in the wake bench at tt).
+
+Power-down input
+----------------
+
+While ``on`` is low, an nfet in the DAC (``xmclamp``, gated by the DAC's ``sleep``) holds ``in``
+near vss, so photocurrent in power-down cannot charge the input. The clamp alone is not enough.
+The load resistor still holds ``out`` at vdd in power-down, and a follower with its drain on
+vdd would drive the clamp through Rf. Each follower drain is therefore fed through a pfet
+header (``xmmfolen``, ``xmdfolen``) gated by ``pgate``, which ``corefilter`` clamps to vdd while
+``on`` is low.
+
+In operation the headers sit in deep triode. A scratch operating point of the receiver at code
+32 (schematic, 35ab9ac) gave the figures below. The followers keep about 1 V across them, far
+above their saturation voltage of 0.04 to 0.06 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - header drop (mV)
+     - header resistance (ohm)
+     - header saturation voltage (V)
+   * - tt
+     - 28.2
+     - 486
+     - 0.29
+   * - ss_cold
+     - 25.5
+     - 580
+     - 0.23
+   * - ss_hot
+     - 31.0
+     - 527
+     - 0.32
+   * - ff_hot
+     - 32.4
+     - 408
+     - 0.37
+
+A header of half the width (w=20) gave 282.8 MHz in the ac bench at ss_hot, against 286.4 MHz
+with w=40 (schematic, scratch copy of 35ab9ac), so the wider device was kept. The pd bench with
+18 uA of light on the extracted core (35ab9ac) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - idd_ua
+     - in_light_v
+   * - ss_cold
+     - 0.0002
+     - 0.047
+   * - ss_hot
+     - 0.0039
+     - 0.073
+   * - ff_hot
+     - 0.097
+     - 0.053
+
+Signoff reports the ss_cold current as not measured, because 0.24 nA looks to it like a figure
+in the wrong unit.
+
+Reference at the last strobe
+----------------------------
+
+The reference error in the offset budget is not charge injection of the fast switch. In a
+scratch copy of the wake bench that writes the waveforms (ss_hot, schematic, 35ab9ac), ``ref``
+moves by only 0.05 mV when ``fast`` falls, so the half-size dummy does its job. The dummy output
+itself is still rising. ``dout`` gains 3.5 mV between the fall of ``fast`` and the last strobe,
+and ``ref`` follows it through 55 kohm and 5 pF with a lag of 1.8 mV.
+
+The drift comes from ``pgate``. ``corefilter`` feeds it from ``pbias`` through 51 kohm into
+1 pF, but the two pfet sources of the core add about 3.6 pF of gate capacitance, so the line
+settles with a time constant near 230 ns instead of 50 ns. At ss_hot ``pgate`` was still 13 mV
+away from ``pbias`` when ``fast`` fell and 2.2 mV away at the last strobe. The headers add
+0.25 pF to the same line, which moved ``ref_hold_mv`` at ss_hot from -1.51 mV (schematic,
+97be1d6) to -1.79 mV (schematic, 35ab9ac).
+
+A scratch copy of ``corefilter`` with ``xrpfilt`` at l=12 (about 12.9 kohm, so the line sits near
+the intended 3 MHz) removed the error. The figures are from the wake bench on the extracted core at 35ab9ac, with
+and without that scratch change. The change is not in the design yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ref_err_mv now
+     - ref_hold_mv now
+     - ref_err_mv, pgate at l=12
+     - ref_hold_mv, pgate at l=12
+   * - tt
+     - -0.097
+     - -0.604
+     - 0.000
+     - -0.003
+   * - ss_cold
+     - -0.171
+     - -1.375
+     - -0.001
+     - -0.001
+   * - ss_hot
+     - -0.319
+     - -1.992
+     - -0.001
+     - -0.004
+   * - ff_hot
+     - -0.058
+     - -0.245
+     - 0.000
+     - -0.003
+
+With the scratch change the wake bench gave wake_ns 1488 to 1490, pulse_mv 37.0 to 51.4 and
+code 32 at every corner, and at ss_hot the noise bench gave 54.6 nA (54.4 nA
+without), the ac bench 282.2 MHz (unchanged), the loop bench 53.4 deg (unchanged) and the
+startup bench 339.4 ns (333.9 ns without), all on the extracted core.
+
+With the present ``corefilter`` the linear offset sum at ss_hot is 2.18 + 2.46 + 1.99 =
+6.63 mV, over the 6 mV row. The cal bench with 16 mismatch samples stays inside the row, at
+-3.02 to 1.03 mV at tt and -2.19 to 3.21 mV at ss_hot (extracted, 35ab9ac).

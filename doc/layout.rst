@@ -8,9 +8,8 @@ which ``make all`` builds and no commit holds. ``make layout-png`` redraws
 ``doc/rx_core_layout.png`` from that GDS with ``layout/rx_core_png.py`` (KLayout's Python
 module).
 
-Unless stated otherwise, the figures below come from commit 338c545. Its
-``layout/rx_core.tcl`` draws the same geometry as at a513a8c and at 7544e11, which changed
-only comments. "Extracted" means the receiver benches ran with the extracted core and the
+Unless stated otherwise, the figures below come from commit 35ab9ac, which added the follower
+headers, and later commits that changed only documents. "Extracted" means the receiver benches ran with the extracted core and the
 schematics of every other block. "Schematic" means the same bench run with ``--schematic``.
 
 .. image:: rx_core_layout.png
@@ -27,6 +26,9 @@ the middle column holds:
 - the followers with the two current sinks at the right end,
 - the pfet sources in one n-well, with a tap row below and above them.
 
+The two follower headers sit in the same n-well, to the left of the sources, and share their
+``pgate`` track and the upper tap row.
+
 The Rf and load resistors sit at the left, next to ``in``. The reference filter is on the right:
 the 54 um filter resistor, the 5 pF MIM capacitor, and above the capacitor the fast-settle
 switch, its half-size dummy and the two control inverters.
@@ -35,7 +37,9 @@ The wiring follows one rule everywhere. Device stripes and gate straps are metal
 has horizontal metal2 tracks, and the tracks reach vertical metal3 columns in a channel on each
 side. The left channel serves the nets that reach the resistors (``in``, ``din``, ``out``,
 ``dout``, ``fbm``, ``fbd`` and the supplies of the resistor dummies). Bias lines, supplies,
-``dm``, ``dd`` and the filter nets use the right channel. Metal4 is used only to
+``dm``, ``dd`` and the filter nets use the right channel. The header drains ``folm`` and
+``fold`` run down to the follower row on two columns of their own between the channels, clear
+of the ``out`` column. Metal4 is used only to
 bring the capacitor's top plate out to ``ref``. Substrate taps run beside the cascode and
 follower rows and join the ring, so the latch-up distance rules hold.
 
@@ -59,6 +63,9 @@ Every device keeps its schematic size after LVS merges the parallel units.
    * - xmmfol, xmdfol (w=64 nf=8)
      - 2 units each, w=32 nf=4
      - ABBA
+   * - xmmfolen, xmdfolen (w=40 l=0.35 nf=8)
+     - 2 units each, w=20 nf=4
+     - ABBA in the well of the sources
    * - xmmsrc, xmdsrc (w=200 l=1 nf=20)
      - 2 units each, w=100 nf=5
      - ABBA in one well
@@ -81,7 +88,8 @@ The resistors stay whole on purpose. Magic extracts them as ``res_high_po_1p41``
 ``res_high_po_0p35``, which the kit's combined models define as the generic ``res_high_po`` at
 those widths, head resistance and body capacitance included, so a whole resistor simulates as in
 the schematic. Every piece carries its own head resistance of about 220 ohm, though. In a trial
-with each Rf and load drawn as two crossed series halves (not committed), the loads grew by
+on commit 338c545 with each Rf and load drawn as two crossed series halves (not committed), the
+loads grew by
 about a sixth, the transimpedance at tt rose from 72.76 to 73.11 dBohm and the ac bandwidth at
 ss_hot moved from 281 to 311 MHz. LVS still matched, because it compares the summed length.
 
@@ -138,16 +146,16 @@ signoff/rx_core.toml``), counting every capacitor on the net, to ground or to an
      - vss 17.7, din 12.1, dm 5.1
    * - out
      - 25
-     - 20.8
-     - dm 5.6, vss 4.9, dout 4.1, fbm 2.1, vdd 1.9
+     - 21.0
+     - dm 5.6, vss 4.8, dout 4.1, fbm 2.1, folm 1.3
    * - fbm
      - 25
-     - 23.6
-     - vdd 12.2, vss 4.1, fbd 3.7, out 2.1
+     - 23.7
+     - folm 11.2, vss 4.2, fbd 3.9, out 2.1
 
-Most of the ``fbm`` to ``vdd`` part lies between the follower's own interleaved source and
-drain stripes. The extracted netlist holds no capacitor between ``in`` and ``out`` or between
-``in`` and ``fbm``.
+Most of the ``fbm`` to ``folm`` part lies between the follower's own interleaved source and
+drain stripes, which went to ``vdd`` before the headers were added. The extracted netlist
+holds no capacitor between ``in`` and ``out`` or between ``in`` and ``fbm``.
 
 We measured how much each kind of extra capacitance costs, with scratch copies of
 ``bench/ac.sp`` that add one capacitor to the extracted core (commit b41afb8, ss_hot, where the
@@ -186,58 +194,96 @@ from the locked corners) ended in SIGNOFF PASS:
 
 - drc: no errors in the kit's KLayout deck or in Magic's full rules. Density and antenna rules
   were not run.
-- lvs: matched.
-- pex: 721.9 fF of wiring capacitance over all nets.
+- lvs: 24 devices and 13 ports matched.
+- pex: 769.7 fF of wiring capacitance over all nets.
 - spec: row ``core_bandwidth``, the -3 dB bandwidth from the photodiode network
   (``bench/frontend.spice``) to ``out`` with the bias, core filter, DAC and post-amplifier
-  schematics around the core (``bench/core_ac.sp``), gave 632.7 MHz at tt, 284.7 MHz at ss_hot
-  and 611.6 MHz at ff_hot, extracted, against at least 250 MHz.
+  schematics around the core (``bench/core_ac.sp``), gave 638.0 MHz at tt, 286.1 MHz at ss_hot
+  and 613.2 MHz at ff_hot, extracted, against at least 250 MHz.
 
 Receiver figures on the extracted core
 --------------------------------------
 
-``signoff sim signoff/mazlit.toml BENCH --corner C``, one bench at one corner:
+``signoff sim signoff/mazlit.toml BENCH --corner C``, one bench at one corner, gave:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - zt_dbohm extracted
-     - bw_mhz extracted
-     - bw_mhz schematic
+     - zt_dbohm
+     - bw_mhz
    * - tt
-     - 72.76
-     - 636.4
-     - 595.2
+     - 72.80
+     - 642.3
    * - ss_cold
-     - 73.86
-     - 282.5
-     - 289.9
+     - 73.89
+     - 279.1
    * - ss_hot
-     - 74.39
-     - 281.1
-     - 285.8
+     - 74.43
+     - 282.2
    * - ff_hot
-     - 71.43
-     - 612.3
-     - 599.4
+     - 71.49
+     - 613.7
 
 Every corner meets the transimpedance row (at least 66 dBohm) and the bandwidth row (at least
-250 MHz). The worst case is ss_hot, with 31 MHz of margin. At tt and ff_hot the extracted core
-is faster than the schematic. We have not traced the cause. The resistors are not it, because
-a schematic with ``res_high_po_1p41`` and ``res_high_po_0p35`` in place of the generic model
-gave the same ac figures at tt and ss_hot.
+250 MHz). The worst case is ss_cold, with 29 MHz of margin. The schematic gave 286.4 MHz at
+ss_hot. At tt and ff_hot the extracted core has been faster than the schematic since the first
+layout. We have not traced the cause. The resistors are not it, because a schematic with
+``res_high_po_1p41`` and ``res_high_po_0p35`` in place of the generic model gave the same ac
+figures at tt and ss_hot (commit 338c545).
 
 Other rows on the extracted core:
 
-- noise at ss_hot: irn_na = 53.3 nA (schematic 52.7 nA), against at most 100 nA.
-- loop at tt, ss_cold and ff_hot: the lowest main-loop phase margin is 51.2 deg (tt, -20 C)
-  and the lowest dummy-loop margin is 60.9 deg (ff_hot, -20 C).
-- step (stretch row): 4.47% overshoot at tt and 5.84% at ff_hot.
+- noise at ss_hot: irn_na = 54.4 nA, against at most 100 nA.
+- loop at ss_hot and ss_cold, each sweeping -20 and 85 C: the lowest main-loop phase margin is
+  53.4 deg and the lowest dummy-loop margin 61.8 deg, both at 85 C and equal at the two
+  corners.
+- step (stretch row): 5.68% overshoot at ff_hot.
+- startup at ss_hot: 333.9 ns, against at most 1000 ns.
+- pd: see the design notes. The current is at most 0.097 uA (ff_hot) and ``in`` stays below
+  0.08 V under 18 uA of light at ff_hot, ss_cold and ss_hot.
 
-The wake, cal, startup and pd benches, the loop bench at ss_hot and the full
-``signoff run signoff/mazlit.toml`` were not run on the extracted core here. Mismatch samples
-were not run either, so the matching arrangement is not yet verified by the offset row.
+The wake bench gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - wake_ns
+     - pulse_mv
+     - code
+     - ref_err_mv
+     - ref_hold_mv
+   * - tt
+     - 1489.0
+     - 42.63
+     - 32
+     - -0.097
+     - -0.604
+   * - ss_cold
+     - 1450.7
+     - 47.28
+     - 33
+     - -0.171
+     - -1.375
+   * - ss_hot
+     - 1489.9
+     - 51.69
+     - 32
+     - -0.319
+     - -1.992
+   * - ff_hot
+     - 1488.2
+     - 36.98
+     - 32
+     - -0.058
+     - -0.245
+
+The cal bench with 16 mismatch samples (``-j 3``) gave offsets of -3.02 to 1.03 mV at tt
+(sigma 1.06 mV, codes 29 to 34) and -2.19 to 3.21 mV at ss_hot (sigma 1.73 mV, codes 29 to 35),
+within the +-6 mV row. The cal bench at ss_cold and ff_hot, the step bench at tt, the loop
+bench at tt and ff_hot, and the full ``signoff run signoff/mazlit.toml`` were not run on this
+layout.
 
 Layout fault
 ------------
@@ -245,10 +291,10 @@ Layout fault
 ``tests/faults/layout_out_beside_in.patch`` moves the ``out`` column next to the ``in`` column
 and lays ``out`` straps in the three gate channels of the input pair, each beside an ``in``
 track. DRC and LVS still pass, and the extracted coupling from ``in`` to ``out`` grows from
-nothing to 11.3 fF. It is listed in ``signoff/mazlit.toml`` with ``build = "make
+nothing to 11.4 fF. It is listed in ``signoff/mazlit.toml`` with ``build = "make
 layout"`` and ``fails = "spec:bandwidth"``.
 
-In a copy of commit 7544e11 outside the repository, with the patch applied and ``make layout``
-run, DRC and LVS passed and the ac bench gave 241.2 MHz at ss_hot, below the 250 MHz row. The same change in a scratch
-copy of 3bfc956 gave 242.8 MHz at ss_cold. The fault's own signoff run, which repeats the row at
-all four corners, was not run.
+In a copy of the project outside the repository, with the patch applied to the layout script of
+35ab9ac and ``make layout`` run, DRC and LVS passed and the ac bench gave 242.1 MHz at ss_hot and 240.6 MHz at
+ss_cold, below the 250 MHz row. The fault's own signoff run, which repeats the row at all four
+corners, was not run.
