@@ -301,7 +301,10 @@ and without that scratch change. The change is not in the design yet.
 With the scratch change the wake bench gave wake_ns 1488 to 1490, pulse_mv 37.0 to 51.4 and
 code 32 at every corner, and at ss_hot the noise bench gave 54.6 nA (54.4 nA
 without), the ac bench 282.2 MHz (unchanged), the loop bench 53.4 deg (unchanged) and the
-startup bench 339.4 ns (333.9 ns without), all on the extracted core.
+startup bench 339.4 ns (333.9 ns without), all on the extracted core. The cal bench at ss_hot
+with 16 mismatch samples gave -2.64 to 1.40 mV (sigma 1.05 mV, codes 29 to 34), against -2.19
+to 3.21 mV (sigma 1.73 mV) without it, and the linear offset sum at ss_hot would fall to
+4.64 mV.
 
 With the present ``corefilter`` the linear offset sum at ss_hot is 2.18 + 2.46 + 1.99 =
 6.63 mV, over the 6 mV row. The cal bench with 16 mismatch samples stays inside the row, at
