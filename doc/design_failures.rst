@@ -139,6 +139,9 @@ Benches (second cut)
 Power-down input and reference (second cut)
 -------------------------------------------
 
+- **Input clamp fed by the follower, closed.** The clamp that drew 122 uA is now in the DAC,
+  and pfet headers gated by ``pgate`` cut both follower drains off while ``on`` is low. The pd
+  bench gave 0.097 uA with ``in`` at 0.053 V under 18 uA at ff_hot (extracted, 35ab9ac).
 - **Reference error taken for switch charge.** The error of ``ref`` at the last strobe grew at
   the ss corners, which looked like a turn-off kick that the half-size dummy did not cancel.
   The waveforms (wake, ss_hot, schematic scratch copy, 35ab9ac) show a kick of 0.05 mV. The
