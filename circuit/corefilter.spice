@@ -13,7 +13,7 @@ xmonbn onl onb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 xrnfilt nbias ngate vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 51 kohm
 xcnfilt ngate vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
 xmnclamp ngate onb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrpfilt pbias pgate vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 51 kohm
+xrpfilt pbias pgate vss sky130_fd_pr__res_high_po w=0.35 l=12 $ 12.9 kohm, since the core's source and header gates add 3.9 pF to the 1 pF
 xcpfilt vdd pgate sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, to vdd so pgate rides with the supply
 xmpclamp pgate onl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrcfilt vcas cgate vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 51 kohm

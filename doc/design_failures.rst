@@ -125,8 +125,8 @@ named.
   ``sleep``, was tried for the light in power-down. The main follower still conducts there,
   because its gate ``out`` sits at vdd through the load resistor, so it drove the clamp through
   Rf: pd.idd_ua rose to 122 uA at ff_hot and 81 uA at ss_cold, and ``in`` sat at 0.49 V under
-  18 uA at ff_hot (pd, scratch copy with the clamp). The clamp is not in the design. It needs
-  the follower cut off in power-down, which is open.
+  18 uA at ff_hot (pd, scratch copy with the clamp). The clamp went into the design together with pfet headers
+  that cut both followers off in power-down (below).
 
 Benches (second cut)
 --------------------
@@ -148,7 +148,7 @@ Power-down input and reference (second cut)
   error is the lag of ``ref`` behind ``dout``, which still drifts because ``pgate`` settles
   with about 230 ns. The 51 kohm filter resistor in ``corefilter`` drives 1 pF plus 3.6 pF of
   source gates. A resistor near 12.9 kohm brings ``ref_hold_mv`` within 0.01 mV at every corner
-  in a scratch copy. It is not in the design yet.
+  in a scratch copy, and ``xrpfilt`` is now 12.9 kohm (l=12).
 - **Headers slowed the pgate line.** The follower headers add 0.25 pF to ``pgate``, and
   ``ref_hold_mv`` at ss_hot moved from -1.51 mV (schematic, 97be1d6) to -1.79 mV (schematic,
   35ab9ac) and -1.99 mV on the extracted core.

@@ -265,9 +265,10 @@ away from ``pbias`` when ``fast`` fell and 2.2 mV away at the last strobe. The h
 0.25 pF to the same line, which moved ``ref_hold_mv`` at ss_hot from -1.51 mV (schematic,
 97be1d6) to -1.79 mV (schematic, 35ab9ac).
 
-A scratch copy of ``corefilter`` with ``xrpfilt`` at l=12 (about 12.9 kohm, so the line sits near
-the intended 3 MHz) removed the error. The figures are from the wake bench on the extracted core at 35ab9ac, with
-and without that scratch change. The change is not in the design yet.
+``xrpfilt`` in ``corefilter`` is therefore 12.9 kohm (l=12), which puts the line near the
+intended 3 MHz with the 4.9 pF that it drives. The figures below are from the wake bench on the
+extracted core at 35ab9ac, before the change and in a scratch copy with it. The same bench on
+the design with the change gave ``ref_hold_mv`` = -0.004 mV at ss_hot (extracted core).
 
 .. list-table::
    :header-rows: 1
