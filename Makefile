@@ -50,14 +50,15 @@ test: all check
 # OUTSIDE CI
 # Each block's shortest bench at the crossings of process, supply, temperature and passives
 # that the locked corners leave out. The loop rows run at -20 and 85 C at every crossing.
+JOBS ?= 3
 CROSSINGS = ss_cold,ss_cold_hv,ff_hot_lv,ff_cold_hv,sf_cold_lv,fs_cold_lv,sf_hot_hv,fs_hot_hv,ss_hot_rclow,ff_hot_rchigh
 crossings: all
 	$(SIGNOFF) sim crossings/mazlit.crossings.toml ac loop startup dac wake pd \
-	  --corner $(CROSSINGS) -j 3 --out $(BUILD)/crossings
+	  --corner $(CROSSINGS) -j $(JOBS) --out $(BUILD)/crossings
 
 # Calibration in the dark and with ambient light over 64 mismatch samples at typical
 mismatch: all
-	$(SIGNOFF) sim mismatch/mazlit.mismatch.toml cal ambient --corner tt --samples 64 -j 3 \
+	$(SIGNOFF) sim mismatch/mazlit.mismatch.toml cal ambient --corner tt --samples 64 -j $(JOBS) \
 	  --out $(BUILD)/mismatch
 	$(PYTHON) bench/spread.py $(BUILD)/mismatch/spec cal ambient
 

@@ -82,13 +82,13 @@ xmwindowbp windowb window vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436
 xmwindowbn windowb window vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SOURCE REFERENCE
-* Eight degenerated units carry 6.7 uA from nbias. The unit gate sits only 0.1 to
+* Eight degenerated units carry 7.2 uA from nbias. The unit gate sits only 0.1 to
 * 0.3 V above vss under the 0.5 V source drop, too low for the feeder to stay saturated, so the
 * reference drain drives the gate line through a follower instead of a diode connection.
-xmnfeed4 pdrain nbias nfeed3 vss sky130_fd_pr__nfet_01v8 w=6.229 l=1 ad=1.8064 as=1.8064 pd=13.038 ps=13.038 $ 6.7 uA, a stack of l=1 devices holds its ratio to nbias within 3% over corners
-xmnfeed3 nfeed3 nbias nfeed2 vss sky130_fd_pr__nfet_01v8 w=6.229 l=1 ad=1.8064 as=1.8064 pd=13.038 ps=13.038
-xmnfeed2 nfeed2 nbias nfeed1 vss sky130_fd_pr__nfet_01v8 w=6.229 l=1 ad=1.8064 as=1.8064 pd=13.038 ps=13.038
-xmnfeed1 nfeed1 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.229 l=1 ad=1.8064 as=1.8064 pd=13.038 ps=13.038
+xmnfeed4 pdrain nbias nfeed3 vss sky130_fd_pr__nfet_01v8 w=6.727 l=1 ad=1.9508 as=1.9508 pd=14.034 ps=14.034 $ 7.2 uA, a stack of l=1 devices holds its ratio to nbias within 3% over corners
+xmnfeed3 nfeed3 nbias nfeed2 vss sky130_fd_pr__nfet_01v8 w=6.727 l=1 ad=1.9508 as=1.9508 pd=14.034 ps=14.034
+xmnfeed2 nfeed2 nbias nfeed1 vss sky130_fd_pr__nfet_01v8 w=6.727 l=1 ad=1.9508 as=1.9508 pd=14.034 ps=14.034
+xmnfeed1 nfeed1 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.727 l=1 ad=1.9508 as=1.9508 pd=14.034 ps=14.034
 xmpref pdrain pfollow pref vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.35 nf=8 ad=0.7308 as=0.9135 pd=7.36 ps=9.2 $ 8 units
 xrpref vdd pref vss sky130_fd_pr__res_high_po w=0.35 l=74.41 $ 75 kohm
 xmfollow vdd pdrain pfollow vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inside the loop, so its offset does not reach the units
@@ -104,11 +104,11 @@ xcpfilter pgate vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 130 kHz
 
 * BINARY SOURCES
 * Each bit is a multi-finger device of 0.63 um units, because a wide device does not carry the
-* current of as many narrow ones. Its source resistor drops 0.5 V at 27 C, so the resistor noise
+* current of as many narrow ones. Its source resistor drops 0.54 V at 27 C, so the resistor noise
 * sets the current noise, and the short units keep their gate capacitance from bypassing the
 * resistor below 250 MHz.
 xrbit5 vdd source5 vss sky130_fd_pr__res_high_po w=0.35 l=17.88 $ 18.75 kohm, 32 units
-xmbit5 drain5 pgate source5 vdd sky130_fd_pr__pfet_01v8 w=20.16 l=0.35 nf=32 ad=2.9232 as=3.1059 pd=29.44 ps=31.28 $ 0.83 uA per unit
+xmbit5 drain5 pgate source5 vdd sky130_fd_pr__pfet_01v8 w=20.16 l=0.35 nf=32 ad=2.9232 as=3.1059 pd=29.44 ps=31.28 $ 0.92 uA per unit at tt, 0.71 uA at ss_cold, so 18 uA of light and 3 sigma of offset fit
 xmout5 out sel5 drain5 vss sky130_fd_pr__nfet_01v8_lvt w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36 $ lvt, the regular device cut bit 5 off above 0.70 V at ss_cold
 xmdump5 vss d5b drain5 vss sky130_fd_pr__nfet_01v8_lvt w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
 xrbit4 vdd source4 vss sky130_fd_pr__res_high_po w=0.35 l=36.73 $ 37.5 kohm, 16 units
@@ -136,10 +136,10 @@ xmdump0 vss d0b drain0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 a
 * The sink reference is fed from nbias by a stack equal to the source feeder and turned round by
 * a pfet mirror, so the sink follows the units over the corners. Fed from pbias it lost 7% against
 * them at ss_cold.
-xmsfeed4 smirror nbias sfeed3 vss sky130_fd_pr__nfet_01v8 w=6.456 l=1 ad=1.8722 as=1.8722 pd=13.492 ps=13.492 $ 3.6% above the source feeder, so the sink is 32 units
-xmsfeed3 sfeed3 nbias sfeed2 vss sky130_fd_pr__nfet_01v8 w=6.456 l=1 ad=1.8722 as=1.8722 pd=13.492 ps=13.492
-xmsfeed2 sfeed2 nbias sfeed1 vss sky130_fd_pr__nfet_01v8 w=6.456 l=1 ad=1.8722 as=1.8722 pd=13.492 ps=13.492
-xmsfeed1 sfeed1 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.456 l=1 ad=1.8722 as=1.8722 pd=13.492 ps=13.492
+xmsfeed4 smirror nbias sfeed3 vss sky130_fd_pr__nfet_01v8 w=6.972 l=1 ad=2.0219 as=2.0219 pd=14.524 ps=14.524 $ 3.6% above the source feeder, so the sink is 32 units
+xmsfeed3 sfeed3 nbias sfeed2 vss sky130_fd_pr__nfet_01v8 w=6.972 l=1 ad=2.0219 as=2.0219 pd=14.524 ps=14.524
+xmsfeed2 sfeed2 nbias sfeed1 vss sky130_fd_pr__nfet_01v8 w=6.972 l=1 ad=2.0219 as=2.0219 pd=14.524 ps=14.524
+xmsfeed1 sfeed1 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.972 l=1 ad=2.0219 as=2.0219 pd=14.524 ps=14.524
 xmsmirror smirror smirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmscopy ndiode smirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnref ndiode ndiode nref vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=4 ad=0.435 as=0.6525 pd=4.16 ps=6.24 $ a quarter of the sink
@@ -151,9 +151,9 @@ xcnfilter ngate vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 270 kHz
 
 * SINK
 * The drop on xrsink is the largest that leaves the sink saturated with out at 0.45 V and 85 C.
-xmsink out ngate sinksource vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=16 ad=1.74 as=1.9575 pd=16.64 ps=18.72 $ 32 units, 27 uA, Vdsat 0.1 V
+xmsink out ngate sinksource vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=16 ad=1.74 as=1.9575 pd=16.64 ps=18.72 $ 32 units, 29.5 uA, Vdsat 0.1 V
 xrsink sinksource vss vss sky130_fd_pr__res_high_po w=0.35 l=8.31 $ 9.2 kohm
-xmhalf halfdrain ngate halfsource vss sky130_fd_pr__nfet_01v8 w=1.45 l=4 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 $ half unit, 0.42 uA
+xmhalf halfdrain ngate halfsource vss sky130_fd_pr__nfet_01v8 w=1.45 l=4 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 $ half unit, 0.44 uA
 xrhalf halfsource vss vss sky130_fd_pr__res_high_po w=0.35 l=743.46 $ 741 kohm
 xmcal out calon halfdrain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * The half unit is steered to vdd while cal is low instead of being cut off. Cut off, its drain
