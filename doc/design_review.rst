@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation. Each finding below is a
 failing case worked through the plan, with its severity, the fix that the design now carries and
-the run that covers it. A second reading of the plan added case 11. "Covered" means that the named
+the run that covers it. A second reading of the plan added case S1, and the review of the first
+cut, which ran decks outside the project on the landed schematic, added findings 11 to 14.
+"Covered" means that the named
 run exists and ran in the last full ``signoff run``; where a run is missing or a figure is not met
 yet, the last column says so, and the item stands in ``signoff/pending``.
 
@@ -76,7 +78,7 @@ yet, the last column says so, and the item stands in ``signoff/pending``.
      - minor
      - loop bench takes the smallest margin over every unity crossing of both loops
      - loop bench, rows tia_stability and dummy_stability at -20 and 85 C
-   * - 11
+   * - S1
      - Power-down current is met only if the clock stops outside the macro. At ff_hot, 1.9 V and
        50 MHz, about 0.2 pF of flops and clock tree would draw about 19 uA, while the pd bench
        held the clock static.
@@ -85,3 +87,37 @@ yet, the last column says so, and the item stands in ``signoff/pending``.
        stay still while ``en`` is low
      - pd bench now runs with the 50 MHz clock toggling into the logic; the gate's and flops'
        transistor-level current is not simulated yet and stands open
+   * - 11
+     - Light in power-down. With ``on`` low, ``in`` had no DC path, so 18 uA of photocurrent drove
+       it to 9.5 to 20 V, above the rating of the input gate, and every wake-up started far from
+       the operating point.
+     - serious
+     - an nfet clamp from ``in`` to vss in the DAC, on while ``on`` is low, and pfet headers on
+       both follower drains, gated by ``pgate``, so that the followers cannot drive the clamp
+       through Rf in power-down
+     - pd bench figure ``in_light_v`` under 18 uA at every corner it ran; ambient bench with
+       18 uA from time zero, rows ambient_offset, ambient_wake and ambient_pulse at four corners
+   * - 12
+     - DAC range short at the cold corners. The unit followed VT/R, so the full scale was
+       +-20 uA at tt but about +-14 uA at ss_cold, and 18 uA of DC photocurrent ran the search
+       to code 0.
+     - serious
+     - unit raised to 0.92 uA at tt (0.71 uA at ss_cold), the sink reference taken from
+       ``nbias`` so that the 32-unit sink tracks the sources, lvt bit switches; offset budget
+       redone in the design notes
+     - dac bench, rows dac_sink, dac_source and dac_monotonic at four corners; fault
+       dac_short_bit5; ambient bench at ss_cold; ``make mismatch`` with 18 uA at tt (codes never
+       at 0 or 63, ``doc/mismatch.rst``)
+   * - 13
+     - Bandwidth margin for the drawn core. 50 fF more on ``in`` with 20 fF on ``out`` and
+       ``fbm`` cost 10 MHz at ss_hot, where the schematic gave 287 MHz.
+     - minor
+     - wiring kept at 35 fF on ``in``, 21 fF on ``out`` and 24 fF on ``fbm``, with no coupling
+       from ``in`` to ``out`` or ``fbm``, which costs far more than capacitance to ground
+     - ac bench on the extracted core, rows transimpedance and bandwidth at four corners; fault
+       layout_out_beside_in
+   * - 14
+     - The crossings outside the locked corners stood as "run only in part" with no record.
+     - minor
+     - ``make crossings`` runs each block's shortest bench at the crossings, outside CI
+     - ``doc/crossings.rst``, with every result of the last run, failures too
