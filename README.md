@@ -18,9 +18,9 @@ Receivers", Chapter 4.4.2). Every bench that sees the input also runs with the i
  Ipd --+--- L 160n, Q 30 ---+ pad -+- in -> [TIA main] -out----> [post-amp] -outp/outn-> 2 x 150 fF
        |                    |      |   ^                          ^   |
      Cpd 1p             0.2 pF     |   |     [TIA dummy]-RC 1MHz--ref |
-                                   | [DAC 6b] <--dac[5:0]--+          v
+                                   | [DAC 6b + clamp] <--dac[5:0]--+  v
                                    |                       |   [preamp]->[StrongARM]-dec-+
-                                   |  [beta-multiplier bias] -> nbias, pbias, vcas       |
+                                   |  [beta-multiplier bias] -> [core filter] -> core    |
                                    |     [rx_ctrl: sequencer + SAR, clk 50 MHz] <--------+
 ```
 
@@ -71,9 +71,12 @@ are driven through 1 kohm with 200 ps edges.
 | loop | Middlebrook double injection between each follower output and its Rf | `pm_main_deg`, `pm_dummy_deg`, the smallest margin over every unity crossing |
 | step | 10 uA, 20 ns pulse with 200 ps edges | `overshoot_pct` of outp - outn over its settled pulse value |
 | startup | `on` rising from a zero state, and a 10 us supply ramp with `on` high timed from vdd at 95% | `start_ns` to 5% of the final reference current, `settle_ns` to 0.3%, worst case |
-| pd | `en` low with the 50 MHz clock running into the logic | `idd_ua`, supply current averaged over 0.5 us |
+| pd | `en` low with the 50 MHz clock running into the logic, dark and then with 18 uA of light | `idd_ua`, supply current averaged over 0.5 us in the dark, and `in_light_v` under light |
+| dac | the DAC alone behind the bias block, code swept 0 to 63, `in` held at 0.62 V | `dac_sink_ua` at code 0, `dac_source_ua` at code 63, `dac_lsb_ua`, `dac_dnl_lsb`, `dac_min_step_ua`, the half unit, and the change of both full scales from 0.5 to 0.75 V |
 | wake | power-down, wake-up, calibration and one 10 uA pulse, with `rx_ctrl` in Icarus through d_cosim | `wake_ns` (enable to within 5 mV of the calibrated output), `idd_ma`, `pulse_mv`, `code`, `ref_err_mv` 1 ns before `fast` falls, `ref_hold_mv` at the last strobe |
 | cal | the same sequence without light, 16 mismatch samples at every corner | `offset_mv` (mean over 100 ns from 200 ns after `ready`), `offset_raw_mv` (code 32 with the half-unit sink on, in the last 100 ns before the search) |
+| ambient | the wake sequence with 18 uA of DC photocurrent from time zero through 1.2 us of power-down, and the 10 uA pulse on top | `offset_mv`, `offset_raw_mv`, `wake_ns`, `pulse_mv`, `code`, `in_pd_v` (`in` at the end of power-down) |
+| core_ac | `signoff/rx_core.toml`: the drawn core alone, from the photodiode network to `out` with the post-amplifier as its load | `bw_mhz` |
 | logic | Icarus self-checking bench around a model of the receiver, and a reset test from unknown flops | `failures`, `reset_unknowns` |
 | flow | `flow/run.sh`: the stock OpenROAD flow on sky130hd to GDS, slack at the slow and fast libraries with a 5% derate, and the DRC of the routed block | `setup_slack_ns`, `hold_slack_ns`, `violations` |
 
@@ -88,9 +91,15 @@ The tests build everything from source and run `signoff run` on every configurat
 
     make test
 
-Both need [signoff](#sign-off), ngspice 45 with d_cosim (`ivlng.so`), Icarus Verilog and the SKY130
-PDK under `$PDK_ROOT`, which this machine provides. `.ci/run` installs the Debian packages that are
-missing and runs `make test`, then prints `signoff/pending`.
+Both need [signoff](#sign-off), ngspice 45 with d_cosim (`ivlng.so`), Icarus Verilog, Magic, Netgen,
+KLayout and the SKY130 PDK under `$PDK_ROOT`, which this machine provides. `make` draws the core
+with Magic into `build/layout/rx_core.gds` before any bench runs. `.ci/run` installs the Debian
+and Python packages that are missing and runs `make test`, then prints `signoff/pending`.
+
+Two runs outside CI record the design beyond the locked corners. `make crossings` runs each
+block's shortest bench at ten crossings of process, supply, temperature and passives
+(`doc/crossings.rst`), and `make mismatch` runs the cal and ambient benches over 64 mismatch
+samples at tt (`doc/mismatch.rst`). Both take `JOBS=N` for the number of cores.
 
 ## Sign-off
 
@@ -103,10 +112,12 @@ item that failed stands in `signoff/pending` with its reason.
 
 | folder | contents |
 |---|---|
-| `circuit/` | one ngspice subcircuit per block, and `rx.spice` with the instances and wire loads |
+| `circuit/` | one ngspice subcircuit per block, and `rx.spice` with the instances and the wire loads between blocks |
+| `layout/` | `rx_core.tcl`, the Magic script that draws the core, and the script of its picture |
 | `rtl/` | `rx_ctrl.sv`, the sequencer and SAR |
 | `bench/` | ngspice decks, the input network and the co-simulation wrapper of the logic |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations of the receiver and of the drawn core, the locked limits and the pending list |
+| `crossings/`, `mismatch/` | the configurations of the two runs outside CI |
 | `flow/` | the OpenROAD flow script for `rx_ctrl` on sky130hd |
 | `tests/` | known-answer tests of the measurement fragments, with their decks in `tests/cases/` |
-| `doc/` | design notes, design failures and the review table |
+| `doc/` | design notes, design failures, the review table, the layout notes and the records of the crossings and mismatch runs |
