@@ -34,10 +34,13 @@ Signal path
 Bias and DAC
 ------------
 
-- **DAC unit and range.** The unit follows VT/R, so it is smallest at ss_cold. It is 0.83 uA
-  nominal (0.85 uA at tt), which leaves about 5% over the +-20 uA range at ss_cold, and the sink
-  is 32 units. The bits are multi-finger pfets of 0.63 um fingers under a 0.5 V source drop.
-  The figures below are from the dac bench (``signoff sim``, schematic, commit 97be1d6) with
+- **DAC unit and range.** The unit follows VT/R, so it is smallest at ss_cold. It is 0.92 uA at
+  tt and 0.71 uA at ss_cold, 14% over the +-20 uA range there, and the sink is 32 units. The
+  bits are multi-finger pfets of 0.63 um fingers under a 0.54 V source drop. A first scaling
+  (0.85 uA at tt, commit 97be1d6) met the range with 5% to spare, but with 18 uA of light at
+  ss_cold the 64-sample ambient run then ended at code 1 in four samples (code 4.5 +- 2.1), and
+  a normal fit put about 3% of parts at code 0. Both feeder stacks were then widened by 8%.
+  The figures below are from the dac bench (``signoff sim``, schematic, commit 5797c60) with
   ``out`` held at 0.62 V and ``cal`` low.
 
   .. list-table::
@@ -51,37 +54,40 @@ Bias and DAC
        - smallest step (uA)
        - half unit (uA)
      * - tt
-       - 27.2
-       - 26.3
-       - 0.850
+       - 29.5
+       - 28.4
+       - 0.919
        - 0.006
-       - 0.844
-       - 0.414
+       - 0.914
+       - 0.443
      * - ss_cold
-       - 21.0
-       - 20.3
-       - 0.655
-       - 0.031
-       - 0.648
-       - 0.327
+       - 22.8
+       - 22.0
+       - 0.711
+       - 0.028
+       - 0.704
+       - 0.351
      * - ss_hot
-       - 26.8
-       - 25.5
-       - 0.831
-       - 0.056
-       - 0.825
-       - 0.402
+       - 29.0
+       - 27.5
+       - 0.897
+       - 0.053
+       - 0.890
+       - 0.431
      * - ff_hot
-       - 36.5
-       - 35.4
-       - 1.141
-       - 0.029
-       - 1.108
-       - 0.544
+       - 39.5
+       - 38.0
+       - 1.230
+       - 0.027
+       - 1.197
+       - 0.582
 
-  Both full-scale currents move by less than 3% with ``out`` anywhere from 0.5 to 0.75 V at
-  every corner. The TIA holds ``in`` at 0.55 V (ff_hot) to 0.67 V (ss_cold), from a scratch
-  operating point of the receiver at code 32 (97be1d6).
+  With 18 uA of light at ss_cold over 64 mismatch samples (ambient, ``mismatch/`` configuration,
+  extracted core, 5797c60) the code now spreads 6.8 +- 2.0 from 1 to 13, and a normal fit puts
+  about 0.1% of parts at code 0.
+  Both full-scale currents move by at most 3.1% (the source at ss_hot) with ``out`` anywhere
+  from 0.5 to 0.75 V. The TIA holds ``in`` at 0.55 V (ff_hot) to 0.67 V (ss_cold), from a
+  scratch operating point of the receiver at code 32 (97be1d6).
 - **DAC references from one line.** The source reference and the sink reference both take their
   current from ``nbias`` through equal stacks of four l=1 nfets, and the sink's is turned round
   by a pfet mirror. The sink then stays within 1% of 32 units at every corner, so code 32 leaves
