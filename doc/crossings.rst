@@ -104,15 +104,27 @@ Benches
      - pd
      - powerdown_current
 
-The noise, step, cal and ambient benches are not run at the crossings, and neither are the
-mismatch samples.
+Every bench except dac includes the receiver (``circuit/rx.spice``), and wake and pd add the
+logic. In each, ``rx_core`` is the netlist extracted by Magic (with its wiring capacitance) and
+every other block is taken from its schematic. The dac bench holds
+only the bias and the DAC, both schematic. Signoff's console and ``table.md`` still label every
+row "met on the schematic", and ``values.csv`` marks every figure "schematic", although the
+decks include the extracted core. The cell list at the head of each run's ``cells.spice`` shows
+which netlist was used.
 
 Results
 -------
 
-The tables below are from ``make crossings`` (``signoff sim`` with ``-j 3``) on commit 31a649c,
-run on 2026-12-21, on the schematic. No block is drawn or extracted yet. The last column gives
-the rows of that bench, met or not, at that crossing.
+The tables below are from ``make crossings JOBS=7`` (``signoff sim`` with ``-j 7``) on commit
+5797c60, run on 2026-12-22, with the extracted core and schematic blocks. The circuits are the
+same through 293b2b3. The last column gives the rows of that bench, met or not, at that
+crossing.
+
+Since the previous record (31a649c, all schematic) the core has been drawn and extracted, the
+input has gained its power-down clamp (pfet headers on the follower drains and an nfet clamp in
+the DAC), ``pgate`` is fed through 12.9 kohm in ``corefilter``, and the DAC unit is 8% larger.
+We have not run these changes one at a time at the crossings, so the shifts below are not
+assigned to any one of them.
 
 Every row is met at every crossing. The worst figures against their limits are listed first.
 
@@ -129,48 +141,63 @@ Every row is met at every crossing. The worst figures against their limits are l
      - ss_hot_rclow
    * - bandwidth
      - at least 250 MHz
-     - 287 MHz
+     - 279 MHz
      - ss_cold
    * - tia_stability
      - at least 45 deg
-     - 54.9 deg
+     - 46.9 deg
      - ss_cold_hv, 85 C
    * - dummy_stability
      - at least 45 deg
-     - 66.1 deg
+     - 57.6 deg
      - ss_cold_hv, 85 C
    * - bias_startup
      - at most 1000 ns
-     - 333 ns
+     - 340 ns
      - ss_cold
    * - dac_sink
      - at least 20 uA
-     - 21.0 uA
+     - 22.8 uA
      - ss_cold
    * - dac_source
      - at least 19.4 uA
-     - 20.3 uA
+     - 22.0 uA
      - ss_cold
    * - dac_monotonic
      - at least 0.1 uA
-     - 0.609 uA
+     - 0.671 uA
      - fs_cold_lv
    * - wake
      - at most 2000 ns
-     - 1489 ns
+     - 1490 ns
      - ff_hot_rchigh
    * - active_current
      - at most 4.5 mA
-     - 3.32 mA
+     - 3.31 mA
      - ff_hot_lv
    * - function, function_typical
      - at least 20 mV
-     - 34.1 mV
+     - 34.2 mV
      - ss_hot_rclow
    * - powerdown_current
      - at most 3 uA
-     - 0.0997 uA
+     - 0.097 uA
      - ff_hot_rchigh
+
+The thinnest margin is the main TIA loop. Its phase margin is 46.9 deg at ss_cold_hv and 85 C,
+only 1.9 deg above the 45 deg row, against 54.9 deg at the same crossing on the schematic. Every
+main-loop margin has fallen by 5 to 9 deg, and every dummy-loop margin by 7 to 9 deg (57.6 deg
+worst, from 66.1). Four of the twenty main-loop figures are now under 50 deg: ss_cold_hv at
+both temperatures (47.1 and 46.9 deg), ff_hot_rchigh at -20 C (48.6 deg) and fs_hot_hv at
+-20 C (48.8 deg). All four are at 1.9 V, and ss_cold itself, at 1.7 V, keeps 53.5 deg. This
+stands open.
+
+The bandwidth at ss_cold fell from 287 to 279 MHz, which leaves 29 MHz over the row. At the
+other crossings it moved by up to 12% either way. fs_cold_lv (351 to 320 MHz) and ff_hot_rchigh
+(376 to 344 MHz) fell, and the rest rose. The bias start-up is up to 12 ns slower (208 to 220 ns
+at ff_cold_hv, and 333 to 340 ns at the worst crossing, ss_cold). The DAC range and LSB rose by
+7 to 9% with the larger unit. Transimpedance, wake-up time, supply current and pulse are within
+1.1% of the previous record, and the power-down current stays under 0.1 uA.
 
 Transimpedance and loops
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -186,63 +213,63 @@ Transimpedance and loops
      - rows
    * - ss_cold
      - 73.9
-     - 287
+     - 279
      - 0.00
-     - 189
+     - 196
      - met
    * - ss_cold_hv
      - 74.2
-     - 603
-     - 0.00
-     - 252
+     - 676
+     - 0.01
+     - 265
      - met
    * - ff_hot_lv
      - 71.1
-     - 593
+     - 610
      - 0.00
-     - 217
+     - 223
      - met
    * - ff_cold_hv
      - 73.0
-     - 608
-     - 0.85
-     - 319
+     - 622
+     - 0.89
+     - 335
      - met
    * - sf_cold_lv
-     - 72.7
-     - 600
+     - 72.8
+     - 636
      - 0.00
-     - 238
+     - 250
      - met
    * - fs_cold_lv
      - 72.8
-     - 351
+     - 320
      - 0.00
-     - 200
+     - 205
      - met
    * - sf_hot_hv
      - 73.0
-     - 600
-     - 0.00
-     - 260
+     - 628
+     - 0.01
+     - 274
      - met
    * - fs_hot_hv
      - 73.0
-     - 595
+     - 650
      - 0.00
-     - 243
+     - 254
      - met
    * - ss_hot_rclow
      - 70.7
-     - 598
+     - 631
      - 0.00
-     - 237
+     - 247
      - met
    * - ff_hot_rchigh
      - 75.0
-     - 376
+     - 344
      - 0.00
-     - 202
+     - 209
      - met
 
 .. list-table::
@@ -255,71 +282,71 @@ Transimpedance and loops
      - dummy, 85 C (deg)
      - rows
    * - ss_cold
-     - 60.6
-     - 59.1
-     - 70.8
-     - 69.6
+     - 55.3
+     - 53.5
+     - 63.2
+     - 61.8
      - met
    * - ss_cold_hv
-     - 55.4
-     - 54.9
-     - 66.2
-     - 66.1
+     - 47.1
+     - 46.9
+     - 57.6
+     - 57.6
      - met
    * - ff_hot_lv
-     - 63.1
-     - 67.0
-     - 71.6
-     - 75.1
+     - 54.8
+     - 60.0
+     - 63.6
+     - 68.2
      - met
    * - ff_cold_hv
-     - 62.1
-     - 66.3
-     - 69.1
-     - 73.7
+     - 53.7
+     - 59.0
+     - 60.6
+     - 66.4
      - met
    * - sf_cold_lv
-     - 61.7
-     - 62.6
-     - 71.2
-     - 71.9
+     - 53.4
+     - 55.0
+     - 62.9
+     - 64.0
      - met
    * - fs_cold_lv
-     - 61.5
-     - 62.0
-     - 71.7
-     - 71.7
+     - 55.2
+     - 56.0
+     - 64.5
+     - 64.5
      - met
    * - sf_hot_hv
-     - 60.2
-     - 61.1
-     - 68.7
-     - 69.9
+     - 51.5
+     - 53.0
+     - 59.8
+     - 61.5
      - met
    * - fs_hot_hv
-     - 57.2
-     - 58.5
-     - 67.1
-     - 68.4
+     - 48.8
+     - 50.8
+     - 58.8
+     - 60.5
      - met
    * - ss_hot_rclow
-     - 63.6
-     - 62.2
-     - 72.2
-     - 71.1
+     - 56.8
+     - 55.1
+     - 64.9
+     - 63.5
      - met
    * - ff_hot_rchigh
-     - 57.6
-     - 63.0
-     - 67.5
-     - 72.3
+     - 48.6
+     - 55.8
+     - 58.8
+     - 64.8
      - met
 
 The bandwidth depends on the supply at the slow corner. At ss_cold and 1.7 V the response droops
-before the inductor resonance lifts it, and the first -3 dB point is 287 MHz. At 1.9 V the same
-process and temperature give 603 MHz. The crossings with the lowest bandwidth after ss_cold are
-fs_cold_lv (351 MHz) and ff_hot_rchigh (376 MHz). The smallest phase margin is also at the slow
-corner with the high supply (54.9 deg at 85 C).
+before the inductor resonance lifts it, and the first -3 dB point is 279 MHz. At 1.9 V the same
+process and temperature give 676 MHz. The crossings with the lowest bandwidth after ss_cold are
+fs_cold_lv (320 MHz) and ff_hot_rchigh (344 MHz). The high supply costs phase margin at the slow
+corner, and ss_cold_hv has the smallest main and dummy margins at both temperatures.
 
 Bias
 ~~~~
@@ -333,55 +360,58 @@ Bias
      - reference (uA)
      - rows
    * - ss_cold
-     - 333
-     - 554
+     - 340
+     - 605
      - 7.24
      - met
    * - ss_cold_hv
-     - 305
-     - 540
+     - 308
+     - 529
      - 7.68
      - met
    * - ff_hot_lv
-     - 240
-     - 403
+     - 244
+     - 413
      - 13.50
      - met
    * - ff_cold_hv
-     - 208
+     - 220
      - 506
      - 10.91
      - met
    * - sf_cold_lv
-     - 275
-     - 508
+     - 287
+     - 509
      - 8.71
      - met
    * - fs_cold_lv
-     - 283
-     - 512
+     - 289
+     - 513
      - 8.30
      - met
    * - sf_hot_hv
-     - 258
+     - 261
      - 502
      - 12.01
      - met
    * - fs_hot_hv
-     - 266
+     - 268
      - 507
      - 11.63
      - met
    * - ss_hot_rclow
-     - 269
-     - 502
+     - 273
+     - 503
      - 13.02
      - met
    * - ff_hot_rchigh
      - 293
-     - 542
+     - 546
      - 10.60
      - met
+
+Only the time to 5% is a row. The time to 0.3% is the later of the enable and the supply-ramp
+cases.
 
 DAC
 ~~~
@@ -397,78 +427,79 @@ DAC
      - smallest step (uA)
      - rows
    * - ss_cold
-     - 21.0
-     - 20.3
-     - 0.655
-     - 0.031
-     - 0.648
+     - 22.8
+     - 22.0
+     - 0.711
+     - 0.028
+     - 0.704
      - met
    * - ss_cold_hv
-     - 22.2
-     - 21.6
-     - 0.695
-     - 0.028
-     - 0.688
+     - 24.2
+     - 23.3
+     - 0.754
+     - 0.025
+     - 0.748
      - met
    * - ff_hot_lv
-     - 34.8
-     - 33.7
-     - 1.088
-     - 0.031
-     - 1.054
+     - 37.6
+     - 36.2
+     - 1.171
+     - 0.030
+     - 1.136
      - met
    * - ff_cold_hv
-     - 28.8
-     - 28.4
-     - 0.909
-     - 0.073
-     - 0.842
+     - 31.3
+     - 30.7
+     - 0.984
+     - 0.071
+     - 0.915
      - met
    * - sf_cold_lv
-     - 23.0
-     - 22.7
-     - 0.725
-     - 0.158
-     - 0.696
+     - 25.0
+     - 24.4
+     - 0.784
+     - 0.146
+     - 0.755
      - met
    * - fs_cold_lv
-     - 24.0
-     - 23.2
-     - 0.750
-     - 0.187
-     - 0.609
+     - 26.1
+     - 25.1
+     - 0.814
+     - 0.176
+     - 0.671
      - met
    * - sf_hot_hv
-     - 31.1
-     - 30.0
-     - 0.971
-     - 0.144
-     - 0.942
+     - 33.6
+     - 32.3
+     - 1.047
+     - 0.136
+     - 1.018
      - met
    * - fs_hot_hv
-     - 32.0
-     - 30.6
-     - 0.993
-     - 0.102
-     - 0.892
+     - 34.6
+     - 33.0
+     - 1.072
+     - 0.095
+     - 0.971
      - met
    * - ss_hot_rclow
-     - 35.8
-     - 34.3
-     - 1.113
-     - 0.028
-     - 1.105
+     - 38.7
+     - 36.9
+     - 1.200
+     - 0.026
+     - 1.192
      - met
    * - ff_hot_rchigh
-     - 27.4
-     - 26.3
-     - 0.851
-     - 0.022
-     - 0.833
+     - 29.6
+     - 28.3
+     - 0.918
+     - 0.021
+     - 0.899
      - met
 
-The range is narrowest at the locked ss_cold corner. The skewed processes give the largest DNL
-(0.19 LSB at fs_cold_lv), well short of a missing code.
+The range is narrowest at the locked ss_cold corner, with 2.8 uA over the sink row and 2.6 uA
+over the source row. The skewed processes give the largest DNL (0.18 LSB at fs_cold_lv), well
+short of a missing code.
 
 Whole receiver
 ~~~~~~~~~~~~~~
@@ -484,79 +515,79 @@ Whole receiver
      - offset (mV)
      - rows
    * - ss_cold
-     - 1449
-     - 1.77
-     - 47.1
+     - 1451
+     - 1.75
+     - 47.2
      - 33
-     - 1.76
+     - 1.75
      - met
    * - ss_cold_hv
-     - 1488
-     - 2.08
+     - 1490
+     - 2.07
      - 49.1
      - 32
-     - -0.33
+     - -0.35
      - met
    * - ff_hot_lv
      - 1488
-     - 3.32
-     - 35.2
+     - 3.31
+     - 35.4
      - 32
-     - 0.45
+     - 0.32
      - met
    * - ff_cold_hv
      - 1488
-     - 2.99
-     - 42.8
+     - 2.97
+     - 43.0
      - 32
-     - 0.95
+     - 0.72
      - met
    * - sf_cold_lv
-     - 1488
-     - 2.17
-     - 41.7
+     - 1489
+     - 2.16
+     - 41.8
      - 32
-     - 0.37
+     - 0.05
      - met
    * - fs_cold_lv
-     - 1488
-     - 2.00
-     - 42.4
+     - 1489
+     - 1.99
+     - 42.6
      - 32
-     - -0.98
+     - -1.33
      - met
    * - sf_hot_hv
-     - 1488
-     - 3.21
+     - 1489
+     - 3.20
      - 43.8
      - 32
-     - 0.49
+     - 0.29
      - met
    * - fs_hot_hv
-     - 1488
-     - 3.04
-     - 44.2
+     - 1489
+     - 3.03
+     - 44.3
      - 32
-     - -1.60
+     - -1.99
      - met
    * - ss_hot_rclow
      - 1488
-     - 3.12
-     - 34.1
+     - 3.11
+     - 34.2
      - 32
-     - -0.52
+     - -1.26
      - met
    * - ff_hot_rchigh
-     - 1489
-     - 2.84
+     - 1490
+     - 2.83
      - 54.0
      - 32
-     - -0.53
+     - -0.43
      - met
 
 The wake bench has no light, and its offset is not a row. It is listed because the search runs
-here with every block in the loop. It stays within 1.8 mV at every crossing, inside the 6 mV of
-the offset row.
+here with every block in the loop. It stays within 2.0 mV at every crossing (-1.99 mV at
+fs_hot_hv), inside the 6 mV of the offset row.
 
 Power-down
 ~~~~~~~~~~
@@ -566,49 +597,56 @@ Power-down
 
    * - crossing
      - supply (uA)
-     - in under 18 uA (V)
+     - in under 18 uA (mV)
      - rows
    * - ss_cold
-     - 0.00019
-     - 6.41
+     - 0.00024
+     - 46.5
      - met
    * - ss_cold_hv
-     - 0.00029
-     - 6.59
+     - 0.00034
+     - 41.0
      - met
    * - ff_hot_lv
-     - 0.069
-     - 6.40
+     - 0.067
+     - 59.3
      - met
    * - ff_cold_hv
-     - 0.00067
-     - 6.61
+     - 0.00077
+     - 33.8
      - met
    * - sf_cold_lv
-     - 0.00019
-     - 6.44
+     - 0.00025
+     - 40.0
      - met
    * - fs_cold_lv
-     - 0.00033
-     - 6.39
+     - 0.00037
+     - 44.1
      - met
    * - sf_hot_hv
-     - 0.012
-     - 6.43
+     - 0.01
+     - 55.6
      - met
    * - fs_hot_hv
      - 0.054
-     - 6.64
+     - 60.5
      - met
    * - ss_hot_rclow
-     - 0.004
-     - 6.51
+     - 0.0039
+     - 72.6
      - met
    * - ff_hot_rchigh
-     - 0.1
-     - 6.55
+     - 0.097
+     - 52.7
      - met
 
-``in`` is taken 0.3 to 0.5 us after 18 uA of light starts in power-down. It has no row. With
-no DC path at ``in`` while ``on`` is low it is still rising at 6.4 to 6.6 V at every crossing,
-as at the locked corners, and stands open.
+``in`` is the peak from 0.3 to 0.5 us after 18 uA of light starts in power-down. It has no row.
+The clamp holds it between 34 mV (ff_cold_hv) and 73 mV (ss_hot_rclow) at every crossing. On
+the schematic without the clamp it was still rising at 6.4 to 6.6 V.
+
+Not run
+-------
+
+- The noise, step, cal and ambient benches are not run at the crossings.
+- No mismatch samples are run at the crossings. The mismatch spread is recorded at tt, and for
+  the ambient bench at ss_cold, in ``doc/mismatch.rst``.
