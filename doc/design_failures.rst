@@ -161,3 +161,43 @@ Power-down input and reference (second cut)
 - **Header column in the path of the layout fault.** A ``folm`` column at x = 20 um would have
   overlapped the ``out`` column that the layout fault moves to x = 19.7 um and shorted the two
   nets in the faulty copy. The header columns are at 21 and 22 um.
+
+Drawn core
+----------
+
+These were met while ``rx_core`` was drawn in ``layout/rx_core.tcl`` and checked with
+``signoff run signoff/rx_core.toml`` (commits a513a8c to 35ab9ac).
+
+- **Strap positions off by half a micron.** Tcl divides integers as integers, so ``w/2`` gave 2
+  for w=5 and the cascode gate straps landed on the drain stripes, which shorted ``out`` to
+  ``cgate``. Sizes are converted to doubles first.
+- **Gate tracks swapped in the second input row.** The ``in`` and ``din`` track offsets were
+  taken from each row's own edge, which swaps them in the upper row, and LVS saw extra lvt
+  devices. Each row now names its own tracks.
+- **Latch-up and minimum-area errors.** The pfet row was more than 15 um from an n-tap and the
+  followers from a p-tap, and isolated via pads and the unused gate pads of the l=0.35 pfets
+  were under the minimum area. An n-tap row under the pfets, p-tap columns beside the cascodes
+  and followers, minimum-length metal3 columns and no top contacts on the small pfets fixed
+  them.
+- **Resistors split in series change the circuit.** Each piece carries its own head
+  resistance of about 220 ohm, so loads drawn as two halves grew by about a sixth and the
+  bandwidth at ss_hot moved from 281 to 311 MHz, while LVS still matched on the summed length.
+  Rf and the loads stay whole.
+- **Stale layout in a scratch copy.** ``git archive`` gives files old timestamps, so
+  ``make layout`` kept a GDS from an LVS-failing trial, and ``signoff sim`` simulated it. A
+  scratch copy now runs ``signoff extract`` before it simulates.
+- **vdd label on nothing.** Once the follower drains left the vdd track, the vdd column began
+  above its label, and LVS reported the supply as an unlabelled well net. The label was moved
+  onto the column.
+
+Ambient light and crossings
+---------------------------
+
+- **Ambient light ran the search to code 0 at ss_cold.** With 18 uA and the first-cut DAC, the
+  ambient bench gave code 0 and 18.2 mV (ambient, ss_cold, schematic, f3b380d). The scaled DAC
+  gives code 7 and 0.23 mV (full run of 293b2b3, extracted core).
+- **Search ended one code below a gap at fs_cold_lv.** On the first-cut DAC the wake bench at
+  fs, 1.7 V and -20 C calibrated to code 31 with -14.4 mV (schematic, a1ff255). Bit 3 moved the
+  output by about 10 mV where 20 mV was expected, and code 31 to 32 jumped by 16.7 mV. With the
+  scaled DAC the same crossing calibrates to code 32, and the dac bench gives 0.19 LSB of DNL
+  there. The cause inside the old DAC was not isolated further.

@@ -108,11 +108,11 @@ Offset budget
 
 The calibrated offset is the sum of half a DAC step at the output, the comparator offset and
 the error of the reference that the search compares against. The step is the LSB of the dac
-bench times the transimpedance of the ac bench, both on the schematic at commit 97be1d6. It
-follows VT, so it is largest at 85 C. For the comparator we take 3 sigma of the 0.82 mV rms
-found in 20 mismatch samples of the first cut, 2.46 mV. The reference error is ``ref_hold_mv``
-of the wake bench, the difference between ``ref`` and the dummy output at the last strobe
-(97be1d6).
+bench times the transimpedance of the ac bench. It follows VT, so it is largest at 85 C. For
+the comparator we take 3 sigma of the 0.82 mV rms found in 20 mismatch samples of the first
+cut, 2.46 mV. The reference error is ``ref_hold_mv`` of the wake bench, the difference between
+``ref`` and the dummy output at the last strobe. Every figure is from the full run of commit
+293b2b3 (dac bench on the schematic, ac and wake benches on the extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -124,65 +124,60 @@ of the wake bench, the difference between ``ref`` and the dummy output at the la
      - reference error (mV)
      - sum with 2.46 mV (mV)
    * - tt
-     - 0.850
-     - 72.77
-     - 1.85
-     - -0.41
-     - 4.72
+     - 0.919
+     - 72.80
+     - 2.01
+     - -0.002
+     - 4.47
    * - ss_cold
-     - 0.655
-     - 73.86
-     - 1.61
-     - -1.12
-     - 5.20
+     - 0.711
+     - 73.88
+     - 1.76
+     - 0.000
+     - 4.22
    * - ss_hot
-     - 0.831
-     - 74.41
-     - 2.18
-     - -1.51
-     - 6.15
+     - 0.897
+     - 74.43
+     - 2.36
+     - -0.005
+     - 4.83
    * - ff_hot
-     - 1.141
-     - 71.45
-     - 2.13
-     - -0.13
-     - 4.72
+     - 1.230
+     - 71.48
+     - 2.31
+     - -0.004
+     - 4.77
 
-The half step stays within the 2.2 mV that the plan allows at 85 C. It cannot drop much
-further, because the LSB at ss_cold has only about 5% over the +-20 uA range, and the step at
-85 C is tied to it by the VT/R tracking. Added linearly, the three terms reach 6.15 mV at ss_hot,
-which leaves no margin to the 6 mV limit. The largest excess over the plan is the reference
-error, which the plan put at 1.0 mV with settling and drift. It is the same with the first-cut
-DAC (-1.55 mV, wake, ss_hot, 1eeea0b), so it does not come from the DAC.
+The half step exceeds the 2.2 mV that the plan allows at 85 C by 0.16 mV, because the unit was
+raised by 8% for the ambient light at ss_cold (see the DAC notes above). The plan's budget held
+1.0 mV for the reference error, which is now under 0.01 mV since ``pgate`` settles before the
+search (see below), so the sum stays at most 4.83 mV, 1.17 mV inside the 6 mV limit. With the
+first scaling of the DAC and the slow ``pgate`` line the same sum reached 6.15 mV at ss_hot
+(97be1d6).
 
-The linear sum is a bound, since the half step and the comparator offset are independent and
-the search compares against the reference as it stands at each strobe. The cal bench with 16
-mismatch samples gave the offsets below (schematic, 97be1d6). The worst is 3.01 mV, against
-3.08 mV with the first-cut DAC in the full run of 5da0075.
+The linear sum is a bound, since the half step and the comparator offset are independent. The
+cal bench with 16 mismatch samples at each corner gave the offsets below (same run).
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - offset after calibration (mV)
-     - rms (mV)
      - codes
    * - tt
-     - -2.69 to 3.01
-     - 1.48
-     - 29 to 35
+     - -3.15 to 1.05
+     - 29 to 34
    * - ss_cold
-     - -2.48 to 2.33
-     - 1.26
-     - 29 to 36
+     - -2.06 to 2.28
+     - 29 to 35
    * - ss_hot
-     - -2.79 to 2.48
-     - 1.34
-     - 30 to 35
+     - -2.18 to 1.78
+     - 29 to 35
    * - ff_hot
-     - -2.50 to 1.96
-     - 1.47
-     - 30 to 34
+     - -3.42 to 0.98
+     - 29 to 34
+
+The 64-sample run at tt (``doc/mismatch.rst``) reached -4.19 mV, with a sigma of 1.20 mV.
 
 Logic
 -----
@@ -252,8 +247,8 @@ with w=40 (schematic, scratch copy of 35ab9ac), so the wider device was kept. Th
      - 0.097
      - 0.053
 
-Signoff reports the ss_cold current as not measured, because 0.24 nA looks to it like a figure
-in the wrong unit.
+The pd bench lists ``idd_ua`` under ``as_printed`` in ``signoff/mazlit.toml``, because signoff
+otherwise takes the 0.24 nA at ss_cold for a figure in the wrong unit.
 
 Reference at the last strobe
 ----------------------------

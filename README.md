@@ -26,37 +26,64 @@ Receivers", Chapter 4.4.2). Every bench that sees the input also runs with the i
 
 ## Results
 
-Every figure below comes from the full `signoff run` of commit 5da0075 on 2026-12-21, on the
-schematic (no block is drawn or extracted yet), at the four locked corners (tt 1.8 V 27 C,
-ss_cold 1.7 V -20 C, ss_hot 1.7 V 85 C, ff_hot 1.9 V 85 C, with the kit's resistor and capacitor
-corners). The verdict of that run was SIGNOFF OPEN: every binding row is met on the schematic,
-and the open items are listed in `signoff/pending`. `.ci/run` took 613 s on 8 cores, in a fresh clone with an empty HOME.
+Every figure below comes from the full `signoff run` of commit 293b2b3 on 2026-12-22, made by
+`.ci/run` in a fresh clone with an empty HOME (SIGNOFF OPEN for `signoff/mazlit.toml`, SIGNOFF
+PASS for `signoff/rx_core.toml`, exit 0, 419 s on 8 cores). The corners are the four locked
+ones (tt 1.8 V 27 C, ss_cold 1.7 V -20 C, ss_hot 1.7 V 85 C, ff_hot 1.9 V 85 C, with the kit's
+resistor and capacitor corners). The last column says which netlist made the figure. "Extracted
+core" means that the run simulated the extracted `rx_core` from the drawn layout with every
+other block as its schematic. signoff prints these rows as "met on the schematic" because the
+other blocks of the same netlist are schematic, while the run's `cells.spice` holds the
+extracted core. Every binding row is met, and the open items are listed in `signoff/pending`.
 
-| row | limit | worst | where | range over corners |
-|---|---|---|---|---|
-| transimpedance at 1 MHz | at least 66 dBohm | 71.4 dBohm | ff_hot | 71.4 to 74.4 |
-| -3 dB bandwidth | at least 250 MHz | 287 MHz | ss_hot | 287 to 600 |
-| input-referred noise, 10 kHz to 250 MHz | at most 100 nA rms | 52.7 nA rms | ss_hot | |
-| offset after calibration, 16 mismatch samples a corner | within 6 mV | -3.08 mV | ff_hot sample 7 | -3.08 to 2.56 |
-| wake-up to within 5 mV | at most 2000 ns | 1488 ns | tt | 1408 to 1488 |
-| active supply current | at most 4.5 mA | 2.56 mA | tt | |
-| power-down supply current, clock running | at most 3 uA | 0.097 uA | ff_hot | |
-| pulse for 10 uA after calibration, typical | at least 20 mV | 42.3 mV | tt | |
-| pulse for 10 uA after calibration | at least 20 mV | 36.8 mV | ff_hot | 36.8 to 51.3 |
-| main TIA phase margin, -20 and 85 C | at least 45 deg | 59.1 deg | tt, -20 C | 59.1 to 66.2 |
-| dummy TIA phase margin, -20 and 85 C | at least 45 deg | 69.1 deg | tt, -20 C | 69.1 to 73.7 |
-| bias start-up to 5% | at most 1000 ns | 335 ns | ss_hot | 217 to 335 |
-| logic bench failures | 0 | 0 | RTL | |
-| outputs unknown after reset | 0 | 0 | RTL | |
-| flow setup slack, slow and fast, 5% derate | at least 0 ns | 13.06 ns | sky130hd | |
-| flow hold slack, slow and fast, 5% derate | at least 0 ns | 0.102 ns | sky130hd | |
-| routing and DRC violations of the flow | 0 | 0 | sky130hd | |
-| noise matching at 250 MHz (stretch) | at least 1 dB | 1.68 dB | ss_hot | 1.68 to 1.93 |
-| overshoot for a 10 uA pulse (stretch) | at most 10% | 5.6% | ff_hot | 1.4 to 5.6 |
+| row | limit | worst | where | range over corners | netlist |
+|---|---|---|---|---|---|
+| transimpedance at 1 MHz | at least 66 dBohm | 71.5 dBohm | ff_hot | 71.5 to 74.4 | extracted core |
+| -3 dB bandwidth | at least 250 MHz | 279 MHz | ss_cold | 279 to 642 | extracted core |
+| input-referred noise, 10 kHz to 250 MHz | at most 100 nA rms | 54.6 nA rms | ss_hot | | extracted core |
+| offset after calibration, 16 mismatch samples a corner | within 6 mV | -3.42 mV | ff_hot sample 4 | -3.42 to 2.28 | extracted core |
+| wake-up to within 5 mV | at most 2000 ns | 1490 ns | ss_hot | 1451 to 1490 | extracted core |
+| active supply current | at most 4.5 mA | 2.57 mA | tt | | extracted core |
+| power-down supply current, clock running | at most 3 uA | 0.097 uA | ff_hot | | extracted core |
+| pulse for 10 uA after calibration, typical | at least 20 mV | 42.6 mV | tt | | extracted core |
+| pulse for 10 uA after calibration | at least 20 mV | 37.0 mV | ff_hot | 37.0 to 51.5 | extracted core |
+| main TIA phase margin, -20 and 85 C | at least 45 deg | 50.9 deg | tt, -20 C | 50.9 to 59.0 | extracted core |
+| dummy TIA phase margin, -20 and 85 C | at least 45 deg | 60.6 deg | ff_hot, -20 C | 60.6 to 66.4 | extracted core |
+| bias start-up to 5% | at most 1000 ns | 340 ns | ss_hot | 222 to 340 | extracted core |
+| DAC current from `in` at code 0 | at least 20 uA | 22.8 uA | ss_cold | 22.8 to 39.5 | schematic (bias and DAC) |
+| DAC current into `in` at code 63 | at least 19.4 uA | 22.0 uA | ss_cold | 22.0 to 38.0 | schematic (bias and DAC) |
+| smallest DAC step | at least 0.1 uA | 0.704 uA | ss_cold | 0.704 to 1.197 | schematic (bias and DAC) |
+| offset with 18 uA of ambient light | within 6 mV | -2.03 mV | tt | -2.03 to 0.23 | extracted core |
+| wake-up with 18 uA of ambient light | at most 2000 ns | 1490 ns | ss_hot | 1446 to 1490 | extracted core |
+| pulse on 18 uA of ambient light | at least 20 mV | 37.1 mV | ff_hot | 37.1 to 51.5 | extracted core |
+| core bandwidth to `out` (`signoff/rx_core.toml`) | at least 250 MHz | 286 MHz | ss_hot | 286 to 638 (tt, ss_hot, ff_hot) | extracted core |
+| logic bench failures | 0 | 0 | RTL | | RTL in Icarus |
+| outputs unknown after reset | 0 | 0 | RTL | | RTL in Icarus |
+| flow setup slack, slow and fast, 5% derate | at least 0 ns | 13.06 ns | sky130hd | | routed logic |
+| flow hold slack, slow and fast, 5% derate | at least 0 ns | 0.102 ns | sky130hd | | routed logic |
+| routing and DRC violations of the flow | 0 | 0 | sky130hd | | routed logic |
+| noise matching at 250 MHz (stretch) | at least 1 dB | 1.78 dB | ss_hot | 1.78 to 2.04 | extracted core |
+| overshoot for a 10 uA pulse (stretch) | at most 10% | 5.7% | ff_hot | 4.0 to 5.7 | extracted core |
 
-The model row is not measured yet and stands in `signoff/pending`, with every other item of
-the specification that is not built yet (the drawn and extracted core, the model, the planted
-faults, the datasheet).
+The drawn core is DRC clean in the kit's KLayout deck and in Magic's full rules and matches its
+schematic in LVS (24 devices, 13 ports), with 770 fF of extracted wiring over all its nets. The
+two planted faults are caught: `dac_short_bit5` by the dac_monotonic row (-1.89 uA at ff_hot)
+and `layout_out_beside_in` by the bandwidth row (240 MHz at ss_cold). The model row is not
+measured yet and stands in `signoff/pending`, with the model itself, the logic's leakage at
+transistor level, the two remaining faults, the datasheet and the known-answer tests of the
+decks' inline measurements.
+
+## Layout
+
+![rx_core layout](doc/rx_core_layout.png)
+
+`rx_core`, 111.9 um by 74.4 um, drawn by `layout/rx_core.tcl` on the kit's Magic device
+generators (picture: `make layout-png`). The input pair is in the middle of the bottom row in a
+two-dimensional common centroid with dummies, inside its substrate ring, with the cascodes,
+followers and pfet sources above it as interdigitated pairs. The Rf and load resistors are
+interleaved with dummies on the left, and the 5 pF reference capacitor is on the right.
+`doc/layout.rst` gives the floorplan, the matching and the extracted wiring on `in`, `out` and
+`fbm` against their budgets.
 
 ## Benches
 
