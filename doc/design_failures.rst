@@ -199,5 +199,5 @@ Ambient light and crossings
 - **Search ended one code below a gap at fs_cold_lv.** On the first-cut DAC the wake bench at
   fs, 1.7 V and -20 C calibrated to code 31 with -14.4 mV (schematic, a1ff255). Bit 3 moved the
   output by about 10 mV where 20 mV was expected, and code 31 to 32 jumped by 16.7 mV. With the
-  scaled DAC the same crossing calibrates to code 32, and the dac bench gives 0.19 LSB of DNL
-  there. The cause inside the old DAC was not isolated further.
+  scaled DAC the same crossing calibrates to code 32 with -1.33 mV, and the dac bench gives
+  0.18 LSB of DNL there (``make crossings``, 5797c60, extracted core). The cause inside the old DAC was not isolated further.
