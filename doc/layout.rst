@@ -281,9 +281,9 @@ The wake bench gave:
 
 The cal bench with 16 mismatch samples (``-j 3``) gave offsets of -3.02 to 1.03 mV at tt
 (sigma 1.06 mV, codes 29 to 34) and -2.19 to 3.21 mV at ss_hot (sigma 1.73 mV, codes 29 to 35),
-within the +-6 mV row. The cal bench at ss_cold and ff_hot, the step bench at tt, the loop
-bench at tt and ff_hot, and the full ``signoff run signoff/mazlit.toml`` were not run on this
-layout.
+within the +-6 mV row. These figures were taken before ``pgate`` was fed through 12.9 kohm and
+before the DAC unit was raised by 8%. The full ``signoff run`` of commit 293b2b3 ran every
+bench on the extracted core at the four corners, and its figures are in the README.
 
 Layout fault
 ------------
@@ -296,5 +296,5 @@ layout"`` and ``fails = "spec:bandwidth"``.
 
 In a copy of the project outside the repository, with the patch applied to the layout script of
 35ab9ac and ``make layout`` run, DRC and LVS passed and the ac bench gave 242.1 MHz at ss_hot and 240.6 MHz at
-ss_cold, below the 250 MHz row. The fault's own signoff run, which repeats the row at all four
-corners, was not run.
+ss_cold, below the 250 MHz row. In the full ``signoff run`` of commit 293b2b3 the fault was
+caught at two of the four corners, with 240.3 MHz at ss_cold the lowest.
