@@ -17,12 +17,10 @@ tran 200p 3.2u
 
 * SEQUENCE EVENTS AND CODE
 source bench/sequence.ctl
-meas tran tenable when v(en)=$&half rise=1
+
+* CALIBRATED OUTPUT, SETTLING AND PULSE
 let tpulse = 3.1u
-if twend gt tpulse
-  echo "ambient: ready at $&tready s leaves no settled window before the pulse"
-  meas tran window_missed find v(outp) at=-1
-end
+source bench/settle.ctl
 let trawin = tfast + 100n
 let trawend = tfast + 200n
 
@@ -30,17 +28,8 @@ let trawend = tfast + 200n
 let tasleep = tenable - 1n
 meas tran vinpd find v(in) at=$&tasleep
 
-* OFFSETS AND SETTLING
-let vdiff = v(outp) - v(outn)
-meas tran vcal avg vdiff from=$&twin to=$&twend
+* RAW OFFSET
 meas tran vraw avg vdiff from=$&trawin to=$&trawend
-let err = abs(vdiff - vcal)
-meas tran tsettled when err=5m cross=last from=$&tenable to=$&tpulse
-
-* PULSE
-let tpk = tpulse + 15n
-let tpkend = tpulse + 20n
-meas tran vpk avg vdiff from=$&tpk to=$&tpkend
 
 let offset_mv = vcal*1e3
 let offset_raw_mv = vraw*1e3

@@ -16,19 +16,11 @@ tran 200p 2.1u
 
 * SEQUENCE EVENTS AND CODE
 source bench/sequence.ctl
-meas tran tenable when v(en)=$&half rise=1
-let tpulse = 2u
-if twend gt tpulse
-  echo "wake: ready at $&tready s leaves no settled window before the pulse"
-  meas tran window_missed find v(outp) at=-1
-end
 
-* CALIBRATED OUTPUT AND CURRENT
-let vdiff = v(outp) - v(outn)
-meas tran vcal avg vdiff from=$&twin to=$&twend
+* CALIBRATED OUTPUT, SETTLING AND PULSE
+let tpulse = 2u
+source bench/settle.ctl
 meas tran isup avg i(vsupply) from=$&twin to=$&twend
-let err = abs(vdiff - vcal)
-meas tran tsettled when err=5m cross=last from=$&tenable to=$&tpulse
 
 * REFERENCE WHEN FAST FALLS
 * Taken 1 ns ahead of the edge, while the switch is still fully on, because the edge itself
@@ -39,11 +31,6 @@ meas tran vref find v(xrx.xrx.ref) at=$&tswitch
 meas tran vdummy find v(xrx.xrx.xcore.dout) at=$&tswitch
 meas tran vrefhold find v(xrx.xrx.ref) at=$&tlast
 meas tran vdummyhold find v(xrx.xrx.xcore.dout) at=$&tlast
-
-* PULSE
-let tpk = tpulse + 15n
-let tpkend = tpulse + 20n
-meas tran vpk avg vdiff from=$&tpk to=$&tpkend
 
 let wake_ns = (tsettled - tenable)*1e9
 let idd_ma = -isup*1e3
