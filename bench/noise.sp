@@ -39,6 +39,11 @@ noise v(outps,outns) ipds dec 50 10k 250meg
 let total = inoise_total * 1e9
 set irn_short = "$&total"
 
+* DENSITY CURVES FOR THE DATASHEET
+setplot noise3
+let density = noise1.inoise_spectrum
+wrdata noise_density.txt density inoise_spectrum
+
 * DENSITY AT THE BAND EDGE
 noise v(outp,outn) ipd lin 1 250meg 250meg
 let top = inoise_spectrum

@@ -1,0 +1,214 @@
+mazlit receiver macro
+=====================
+
+Mazlit is a self-calibrating photodiode receiver for pulsed time-of-flight ranging on SKY130. It
+turns the current of an off-die photodiode into a differential voltage with at least 66 dBohm and
+250 MHz, and it is powered down between laser bursts. After every wake-up it nulls its own
+output offset with a 6-bit current DAC at its input, and it is ready within 2 us of enable.
+
+- Shunt-feedback common-source cascode TIA, with a matched dummy TIA behind a 0.6 MHz RC filter
+  as its reference.
+- Resistively loaded differential post-amplifier, 150 fF of MIM load on each output.
+- Beta-multiplier bias with start-up and power-down.
+- 6-bit current-steering DAC of +-20 uA at the TIA input, with a clamp that holds the input
+  low in power-down.
+- Preamplifier and StrongARM comparator, and a SAR sequencer (``rx_ctrl``) clocked at 50 MHz.
+- Series inductive noise matching: an off-die 160 nH inductor between photodiode and pad lowers
+  the input noise density near the band edge (Ye Lu, "Design and Analysis of Low Noise
+  Transimpedance Amplifiers for 10 Gb/s Optical Receivers", Chapter 4.4.2).
+
+Block diagram
+-------------
+
+::
+
+               off-die                |                        macro
+    Ipd --+--- L 160n, Q 30 ---+ pad -+- in -> [TIA main] -out----> [post-amp] -outp/outn->
+          |                    |      |   ^                           ^   |
+        Cpd 1p             0.2 pF     |   |     [TIA dummy]-RC 0.6MHz-ref |
+                                      | [DAC 6b + clamp] <--dac[5:0]--+   v
+                                      |                       |    [preamp]->[StrongARM]-dec-+
+                                      |  [bias] -> [core filter] -> core                     |
+                                      |     [rx_ctrl: sequencer + SAR] <---------------------+
+                                      |        ^ clk  ^ rst_n  ^ en   v ready
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - level
+     - function
+   * - ``vdd``
+     - supply
+     - 1.7 to 1.9 V
+     - analog and logic supply
+   * - ``vss``
+     - supply
+     - 0 V
+     - ground and substrate
+   * - ``in``
+     - analog input
+     - 0.56 to 0.67 V DC, set by the TIA
+     - photodiode anode through the pad and the series inductor; light drives current into it
+   * - ``outp``, ``outn``
+     - analog output
+     - common mode near vdd - 55 mV
+     - differential output, ``outp - outn`` rises with light; each side carries 150 fF inside
+   * - ``clk``
+     - digital input
+     - CMOS, vdd
+     - 50 MHz clock; may run while ``en`` is low
+   * - ``rst_n``
+     - digital input
+     - CMOS, vdd
+     - chip reset, active low, asynchronous
+   * - ``en``
+     - digital input
+     - CMOS, vdd
+     - enable; low powers the receiver down, a rising edge starts wake-up and calibration
+   * - ``ready``
+     - digital output
+     - CMOS, vdd
+     - high once the offset search has ended; low while ``en`` is low
+
+The controls between ``rx_ctrl`` and the analog receiver (``on``, ``cal``, ``fast``,
+``strobe``, ``dac[5:0]`` and ``dec``) stay inside the macro.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+   * - supply
+     - 1.7
+     - 1.8
+     - 1.9
+     - V
+   * - temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - clock
+     -
+     - 50
+     -
+     - MHz
+   * - photodiode capacitance
+     -
+     - 1
+     -
+     - pF
+   * - signal current, full scale
+     -
+     -
+     - 10
+     - uA
+   * - DC photocurrent (ambient) during calibration
+     -
+     -
+     - 18
+     - uA
+   * - series inductor (optional)
+     -
+     - 160
+     -
+     - nH, Q of 30
+   * - pad and wiring at ``in``
+     -
+     - 0.2
+     -
+     - pF
+
+Wake-up sequence
+----------------
+
+``rst_n`` low or ``en`` low resets ``rx_ctrl`` asynchronously and holds its clock gated, so the
+logic draws only leakage. A rising edge of ``en`` then runs the sequence below once. The counts
+are parameters of ``rtl/rx_ctrl.sv`` (``WAKE_CYCLES`` = 50, ``SETTLE_CYCLES`` = 10). The times
+below are those of the wake bench at 50 MHz, whose first clock edge comes 5 ns after ``en``. A
+different clock phase moves every time by up to one cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - clock cycles
+     - time from ``en`` (ns)
+     - state
+   * - synchroniser
+     - 2
+     - 0 to 45
+     - receiver off, code 32
+   * - wake
+     - 50
+     - 45 to 1045
+     - bias, TIAs and post-amplifier on, reference filter in fast mode, comparator on
+   * - settle
+     - 10
+     - 1045 to 1245
+     - reference filter slow, the dummy output is held on its capacitor
+   * - search
+     - 12
+     - 1245 to 1485
+     - six trial bits from bit 5 down, one strobe per bit
+   * - done
+     -
+     - from 1485
+     - ``ready`` high, comparator and half-unit sink off, code held until ``en`` falls
+
+The wake bench at tt measured ``fast`` falling 1045 ns and ``ready`` rising 1485 ns after
+``en`` (full run of 05fa1d8). If ``en`` falls at any point, the sequence is abandoned and
+starts afresh at the next rising edge.
+
+Electrical characteristics
+--------------------------
+
+XX_RUN_PARAGRAPH
+
+.. include:: datasheet/characteristics.rst
+
+XX_OVERLOAD_PARAGRAPH
+
+Curves
+------
+
+.. figure:: datasheet/transimpedance.png
+
+   Transimpedance at the four corners on the extracted core, with the 160 nH inductor (solid)
+   and with it shorted (dashed). XX_CURVE_RUN
+
+.. figure:: datasheet/noise_density.png
+
+   Input-referred noise current density at the four corners on the extracted core, with the
+   inductor (solid) and shorted (dashed).
+
+.. figure:: datasheet/wake.png
+
+   Wake-up at tt on the extracted core: ``outp - outn`` and the DAC code from enable through the
+   search to a 10 uA pulse.
+
+.. figure:: datasheet/offset.png
+
+   Offset after calibration: the model's bursts at tt and the transistor mismatch samples of the
+   cal bench at the four corners.
+
+.. figure:: rx_core_layout.png
+
+   The drawn core (``layout/rx_core.tcl``): both TIAs with their feedback networks and the
+   reference filter.
+
+Model figures
+-------------
+
+XX_MODEL_PARAGRAPH
