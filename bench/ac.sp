@@ -35,33 +35,25 @@ xrxs vdd 0 ins outps outns on cal fast strobe d5 d4 d3 d2 d1 d0 decs rx
 set num_threads=1
 save outp outn outps outns
 ac dec 100 100k 10g
-let zt = db(v(outp) - v(outn))
-let zts = db(v(outps) - v(outns))
 
-meas ac zt_low find zt at=1e6
-meas ac zt_peak max zt from=1e6 to=10e9
-let zt_cut = zt_low - 3
-meas ac bw when zt=zt_cut fall=1
-meas ac zts_low find zts at=1e6
-meas ac zts_peak max zts from=1e6 to=10e9
-let zts_cut = zts_low - 3
-meas ac bws when zts=zts_cut fall=1
+* INDUCTOR IN PLACE
+let gain = v(outp) - v(outn)
+source bench/bandwidth.ctl
+let zt_dbohm = low
+let bw_mhz = cutoff / 1e6
+let peaking_db = peaking
 
-* first -3 dB crossing, so a dip between the two resonances counts
-let bw_mhz = bw / 1e6
-let peaking_db = zt_peak - zt_low
-if peaking_db lt 0
-  let peaking_db = 0
-end
-let bw_short_mhz = bws / 1e6
-let peaking_short_db = zts_peak - zts_low
-if peaking_short_db lt 0
-  let peaking_short_db = 0
-end
-echo "zt_dbohm = $&zt_low"
+* INDUCTOR SHORTED
+let gain = v(outps) - v(outns)
+source bench/bandwidth.ctl
+let zt_short_dbohm = low
+let bw_short_mhz = cutoff / 1e6
+let peaking_short_db = peaking
+
+echo "zt_dbohm = $&zt_dbohm"
 echo "bw_mhz = $&bw_mhz"
 echo "peaking_db = $&peaking_db"
-echo "zt_short_dbohm = $&zts_low"
+echo "zt_short_dbohm = $&zt_short_dbohm"
 echo "bw_short_mhz = $&bw_short_mhz"
 echo "peaking_short_db = $&peaking_short_db"
 .endc

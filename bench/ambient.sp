@@ -5,7 +5,8 @@ Wake-up, calibration and one 10 uA pulse with 18 uA of DC photocurrent from powe
 .include ctrl.spice
 .include burst.spice
 
-* LIGHT
+* ENABLE AND LIGHT
+ven en_drive 0 pwl(0 0 {tenable} 0 {tenable+200p} {vdd})
 * The ambient current rises 200 ps after time zero, so the operating point is taken dark.
 ipd 0 anode pwl(0 0 200p {iambient} {tpulse} {iambient} {tpulse+200p} {iambient+10u}
 + {tpulse+20n} {iambient+10u} {tpulse+20.2n} {iambient})
@@ -15,21 +16,17 @@ set num_threads=1
 save v(outp) v(outn) v(ready) v(fast) v(en) v(vdd) v(in) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 tran 200p 3.2u
 
-* SEQUENCE EVENTS AND CODE
+* SEQUENCE EVENTS, CODE AND OFFSETS
 source bench/sequence.ctl
+source bench/offset.ctl
 
-* CALIBRATED OUTPUT, SETTLING AND PULSE
+* SETTLING AND PULSE
 let tpulse = 3.1u
 source bench/settle.ctl
-let trawin = tfast + 100n
-let trawend = tfast + 200n
 
 * INPUT AT THE END OF POWER-DOWN
 let tasleep = tenable - 1n
 meas tran vinpd find v(in) at=$&tasleep
-
-* RAW OFFSET
-meas tran vraw avg vdiff from=$&trawin to=$&trawend
 
 let offset_mv = vcal*1e3
 let offset_raw_mv = vraw*1e3

@@ -1,8 +1,8 @@
 * RECEIVER WITH ITS CALIBRATION LOGIC
-* The deck sets tenable (enable rising) and places the photodiode source into anode.
+* The deck drives en_drive and places the photodiode source into anode.
 vsupply vdd 0 {vdd}
 
-* CLOCK, RESET AND ENABLE
+* CLOCK, RESET AND ENABLE LOAD
 * 50 MHz with 200 ps edges through 1 kohm, as a chip-level driver would deliver them.
 vclk clk_drive 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 rclk clk_drive clk 1k
@@ -10,7 +10,6 @@ cclk clk 0 5f
 vrst rst_drive 0 pwl(0 0 20n 0 20.2n {vdd})
 rrst rst_drive rst_n 1k
 crst rst_n 0 5f
-ven en_drive 0 pwl(0 0 {tenable} 0 {tenable+200p} {vdd})
 ren en_drive en 1k
 cen en 0 5f
 

@@ -5,7 +5,8 @@ Offset of the whole receiver before and after its calibration, no light
 .include ctrl.spice
 .include burst.spice
 
-* DARK
+* ENABLE AND DARK
+ven en_drive 0 pwl(0 0 {tenable} 0 {tenable+200p} {vdd})
 ipd 0 anode 0
 
 .control
@@ -13,16 +14,9 @@ set num_threads=1
 save v(outp) v(outn) v(ready) v(fast) v(en) v(vdd) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 tran 200p 1.9u
 
-* SEQUENCE EVENTS AND CODE
+* SEQUENCE EVENTS, CODE AND OFFSETS
 source bench/sequence.ctl
-let trawin = tfast + 100n
-let trawend = tfast + 200n
-
-* OFFSETS
-* The raw offset is taken at code 32 in the last 100 ns before the search, with the half-unit sink on.
-let vdiff = v(outp) - v(outn)
-meas tran vcal avg vdiff from=$&twin to=$&twend
-meas tran vraw avg vdiff from=$&trawin to=$&trawend
+source bench/offset.ctl
 
 let offset_mv = vcal*1e3
 let offset_raw_mv = vraw*1e3

@@ -34,19 +34,11 @@ xpost vdd 0 out ref outp outn nbias on postamp
 set num_threads=1
 save out
 ac dec 100 100k 10g
-let zt = db(v(out))
 
-meas ac zt_low find zt at=1e6
-let zt_cut = zt_low - 3
-meas ac bw when zt=zt_cut fall=1
-
-* first -3 dB crossing; a meas that failed keeps no value
-if length(zt_low) eq 1
-  echo "zt_dbohm = $&zt_low"
-end
-if length(bw) eq 1
-  let bw_mhz = bw / 1e6
-  echo "bw_mhz = $&bw_mhz"
-end
+let gain = v(out)
+source bench/bandwidth.ctl
+let bw_mhz = cutoff / 1e6
+echo "zt_dbohm = $&low"
+echo "bw_mhz = $&bw_mhz"
 .endc
 .end

@@ -6,7 +6,8 @@ Power-down supply current of the whole receiver, enable low with the 50 MHz cloc
 .include ctrl.spice
 .include burst.spice
 
-* DARK, THEN 18 UA OF LIGHT
+* ENABLE LOW, DARK, THEN 18 UA OF LIGHT
+ven en_drive 0 pwl(0 0 {tenable} 0 {tenable+200p} {vdd})
 ipd 0 anode pwl(0 0 1.5u 0 1.51u 18u)
 
 .control

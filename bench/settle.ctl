@@ -1,27 +1,24 @@
-Calibrated output, settling time and pulse of a wake-up, from outp, outn, en and the pulse time
+Settling time and pulse of the last wake-up, from outp, outn and the pulse time
 .control
-* Needs half, tready, twin and twend from sequence.ctl, and tpulse, the start of the 10 uA
-* pulse. Gives tenable, vdiff, vcal, tsettled and vpk. Its results are deleted first, so a
-* missed measure leaves them undefined and fails the run.
-unlet tenable vcal tsettled vpk
+* Needs half, tenable, tready and twend from sequence.ctl, vdiff and vcal from offset.ctl, and
+* tpulse, the start of the 10 uA pulse. Gives tsettled and vpk. Its results are deleted first,
+* so a missed measure leaves them undefined and fails the run.
+unlet tsettled vpk
 
-* ENABLE AND WINDOW
-meas tran tenable when v(en)=$&half rise=1
+* WINDOW BEFORE THE PULSE
+* vcal is deleted as well when the pulse falls into its window, so that no figure is built on it.
 if twend gt tpulse
-  echo "ready at $&tready s leaves no settled window before the pulse"
-  meas tran window_missed find v(outp) at=-1
+  echo "Error: ready at $&tready s leaves no settled window before the pulse"
+  unlet vcal
+else
+  let tfrom = tenable
+  let tto = tpulse
+  source bench/within.ctl
+  let tsettled = tback
+  let tpk = tpulse + 15n
+  let tpkend = tpulse + 20n
+  meas tran vpk avg vdiff from=$&tpk to=$&tpkend
+  unlet tback tpk tpkend
 end
-
-* CALIBRATED OUTPUT AND SETTLING
-let vdiff = v(outp) - v(outn)
-meas tran vcal avg vdiff from=$&twin to=$&twend
-let err = abs(vdiff - vcal)
-meas tran tsettled when err=5m cross=last from=$&tenable to=$&tpulse
-
-* PULSE
-let tpk = tpulse + 15n
-let tpkend = tpulse + 20n
-meas tran vpk avg vdiff from=$&tpk to=$&tpkend
-unlet err tpk tpkend
 .endc
 .end

@@ -29,11 +29,12 @@ xrx vdd 0 in outp outn on cal fast strobe d5 d4 d3 d2 d1 d0 dec rx
 set num_threads=1
 save outp outn
 tran 5p 60n 0 20p
-let diff = v(outp) - v(outn)
-meas tran base avg diff from=20n to=30n
-meas tran settled avg diff from=45n to=50n
-meas tran peak max diff from=30n to=50.2n
-let overshoot_pct = 100 * (peak - settled) / (settled - base)
+
+let response = v(outp) - v(outn)
+let tonset = 30n
+let tend = 50n
+source bench/overshoot.ctl
+let overshoot_pct = overshoot
 let settled_mv = 1000 * (settled - base)
 echo "overshoot_pct = $&overshoot_pct"
 echo "settled_mv = $&settled_mv"

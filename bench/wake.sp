@@ -5,7 +5,8 @@ Wake-up, calibration and one 10 uA photodiode pulse on the whole receiver with i
 .include ctrl.spice
 .include burst.spice
 
-* LIGHT
+* ENABLE AND LIGHT
+ven en_drive 0 pwl(0 0 {tenable} 0 {tenable+200p} {vdd})
 ipd 0 anode pwl(0 0 {tpulse} 0 {tpulse+200p} 10u {tpulse+20n} 10u {tpulse+20.2n} 0)
 
 .control
@@ -14,10 +15,11 @@ save v(outp) v(outn) v(ready) v(fast) v(en) v(vdd) i(vsupply) v(d5) v(d4) v(d3) 
 + v(xrx.xrx.ref) v(xrx.xrx.xcore.dout)
 tran 200p 2.1u
 
-* SEQUENCE EVENTS AND CODE
+* SEQUENCE EVENTS, CODE AND CALIBRATED OUTPUT
 source bench/sequence.ctl
+source bench/offset.ctl
 
-* CALIBRATED OUTPUT, SETTLING AND PULSE
+* SETTLING AND PULSE
 let tpulse = 2u
 source bench/settle.ctl
 meas tran isup avg i(vsupply) from=$&twin to=$&twend

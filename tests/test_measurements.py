@@ -161,3 +161,159 @@ def test_worst_of_two_missing_case_fails(tmp_path):
     assert figures["whole"] == pytest.approx(506.7, abs=1e-6)
     assert any("second gt first" in line for line in errors)
     assert "partial" not in figures
+
+
+# BANDWIDTH
+def first_crossing(response, start_hz=1e6, stop_hz=10e9):
+    """Level at start_hz, first frequency 3 dB below it, and peaking clamped at 0, on a fine grid."""
+    level = lambda f: 20 * np.log10(abs(response(f)))
+    low = level(start_hz)
+    grid = np.logspace(math.log10(start_hz), math.log10(stop_hz), 200001)
+    levels = level(grid)
+    below = np.nonzero(levels < low - 3)[0]
+    assert len(below), "the response never falls 3 dB"
+    k = below[0]
+    share = (levels[k - 1] - (low - 3)) / (levels[k - 1] - levels[k])
+    cutoff = grid[k - 1] + share * (grid[k] - grid[k - 1])
+    return low, cutoff, max(levels.max() - low, 0.0)
+
+
+def lift(f, centre_hz, q_zero, q_pole):
+    s = 1j * f / centre_hz
+    return (s * s + s / q_zero + 1) / (s * s + s / q_pole + 1)
+
+
+def lowpass(f, pole_hz):
+    return 1 / (1 + 1j * f / pole_hz)
+
+
+def test_rc_lowpass(tmp_path):
+    low, cutoff, peaking = first_crossing(lambda f: 4000 * lowpass(f, 1 / (2 * math.pi * 1e3 * 1e-12)))
+    assert cutoff == pytest.approx(1 / (2 * math.pi * 1e3 * 1e-12) * math.sqrt(10 ** 0.3 - 1), rel=1e-4)
+    figures, errors = simulate("lowpass.sp", tmp_path)
+    assert figures["low_db"] == pytest.approx(low, abs=0.01)
+    assert figures["low_db"] == pytest.approx(72.04, abs=0.01)
+    assert figures["cutoff_hz"] == pytest.approx(cutoff, rel=0.005)
+    assert figures["peaking_db"] == 0
+
+
+def test_bandwidth_missing_input_fails(tmp_path):
+    figures, errors = simulate("lowpass.sp", tmp_path)
+    assert "cutoff_hz" in figures
+    assert any("db(gain)" in line for line in errors)
+    assert "again_db" not in figures and "again_hz" not in figures
+
+
+def test_dip_before_the_rolloff_is_the_crossing(tmp_path):
+    low, cutoff, peaking = first_crossing(lambda f: lift(f, 100e6, 2, 0.5) * lowpass(f, 1e9))
+    assert cutoff < 100e6
+    figures, errors = simulate("dip_first.sp", tmp_path)
+    assert not errors
+    assert figures["low_db"] == pytest.approx(low, abs=0.01)
+    assert figures["cutoff_hz"] == pytest.approx(cutoff, rel=0.005)
+    assert figures["peaking_db"] == 0
+
+
+def test_rolloff_before_a_late_peak_is_the_crossing(tmp_path):
+    low, cutoff, peaking = first_crossing(lambda f: lowpass(f, 100e6) * lift(f, 300e6, 2, 16))
+    assert cutoff < 150e6 and peaking > 6
+    figures, errors = simulate("rolloff_first.sp", tmp_path)
+    assert not errors
+    assert figures["cutoff_hz"] == pytest.approx(cutoff, rel=0.005)
+    assert figures["peaking_db"] == pytest.approx(peaking, abs=0.05)
+
+
+def test_peaking_takes_the_higher_lift_in_both_orders(tmp_path):
+    first = first_crossing(lambda f: lift(f, 10e6, 1, 4) * lift(f, 100e6, 1, 2) * lowpass(f, 2e9))
+    second = first_crossing(lambda f: lift(f, 10e6, 1, 2) * lift(f, 100e6, 1, 4) * lowpass(f, 2e9))
+    figures, errors = simulate("peaks_orders.sp", tmp_path)
+    assert not errors
+    assert first[2] > 11 and second[2] > 11
+    assert figures["higher_first_db"] == pytest.approx(first[2], abs=0.05)
+    assert figures["higher_second_db"] == pytest.approx(second[2], abs=0.05)
+    assert figures["higher_first_hz"] == pytest.approx(first[1], rel=0.005)
+    assert figures["higher_second_hz"] == pytest.approx(second[1], rel=0.005)
+
+
+# OVERSHOOT
+# Every pulse steps from 5 mV to 105 mV between 30 and 50 ns, with a 12% bump first or last.
+def test_overshoot_known(tmp_path):
+    figures, errors = simulate("overshoot_cases.sp", tmp_path)
+    assert figures["early_base_mv"] == pytest.approx(5, abs=1e-3)
+    assert figures["early_settled_mv"] == pytest.approx(105, abs=1e-3)
+    assert figures["early_pct"] == pytest.approx(12, abs=0.01)
+    assert figures["late_pct"] == pytest.approx(12, abs=0.01)
+    assert figures["flat_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_overshoot_missing_input_fails(tmp_path):
+    figures, errors = simulate("overshoot_cases.sp", tmp_path)
+    assert "flat_pct" in figures
+    assert any("no such vector as 'response'" in line for line in errors)
+    assert "missing_pct" not in figures
+
+
+# SEQUENCE, OFFSETS AND SETTLING
+# en at 100.1 ns, fast falls at 1200.1 ns, code 44, -20 mV raw, 2 mV calibrated, last entry into
+# the 5 mV band at 1610 ns and a 40 mV pulse.
+def test_wake_known(tmp_path):
+    figures, errors = simulate("wake_one.sp", tmp_path)
+    assert not errors
+    assert figures["tenable_ns"] == pytest.approx(100.1, abs=0.01)
+    assert figures["tready_ns"] == pytest.approx(1500.1, abs=0.01)
+    assert figures["tfast_ns"] == pytest.approx(1200.1, abs=0.01)
+    assert figures["twin_ns"] == pytest.approx(1700.1, abs=0.01)
+    assert figures["code"] == 44
+    assert figures["raw_mv"] == pytest.approx(-20, abs=0.01)
+    assert figures["cal_mv"] == pytest.approx(2, abs=0.01)
+    assert figures["wake_ns"] == pytest.approx(1509.9, abs=0.1)
+    assert figures["pulse_mv"] == pytest.approx(40, abs=0.01)
+
+
+def test_second_wake_is_measured(tmp_path):
+    figures, errors = simulate("wake_two.sp", tmp_path)
+    assert not errors
+    assert figures["tenable_ns"] == pytest.approx(900.1, abs=0.01)
+    assert figures["tready_ns"] == pytest.approx(1600.1, abs=0.01)
+    assert figures["tfast_ns"] == pytest.approx(1300.1, abs=0.01)
+    assert figures["code"] == 44
+    assert figures["raw_mv"] == pytest.approx(-20, abs=0.01)
+    assert figures["cal_mv"] == pytest.approx(2, abs=0.01)
+    assert figures["wake_ns"] == pytest.approx(809.9, abs=0.1)
+    assert figures["pulse_mv"] == pytest.approx(40, abs=0.01)
+
+
+def test_window_after_the_pulse_fails(tmp_path):
+    figures, errors = simulate("wake_pulse_early.sp", tmp_path)
+    assert figures["cal_mv"] == pytest.approx(2, abs=0.01)
+    assert any("leaves no settled window before the pulse" in line for line in errors)
+    assert "pulse_mv" not in figures and "wake_ns" not in figures
+
+
+def test_output_outside_the_band_at_the_pulse_fails(tmp_path):
+    figures, errors = simulate("wake_drift.sp", tmp_path)
+    assert any("more than 5 mV from vcal" in line for line in errors)
+    assert "wake_ns" not in figures
+
+
+def test_raw_window_reaching_ready_fails(tmp_path):
+    figures, errors = simulate("wake_early_ready.sp", tmp_path)
+    assert figures["tready_ns"] == pytest.approx(1350.1, abs=0.01)
+    assert any("raw window ends after ready" in line for line in errors)
+    assert "raw_mv" not in figures
+
+
+def test_missing_bit_fails(tmp_path):
+    figures, errors = simulate("wake_missing.sp", tmp_path)
+    assert figures["tready_ns"] == pytest.approx(1500.1, abs=0.01)
+    assert any("v(d3)" in line for line in errors)
+    assert "code" not in figures
+
+
+# RECOVERY
+def test_last_entry_from_either_side(tmp_path):
+    figures, errors = simulate("recover_known.sp", tmp_path)
+    assert figures["high_ns"] == pytest.approx(1290, abs=0.1)
+    assert figures["low_ns"] == pytest.approx(1200, abs=0.1)
+    assert any("tfrom" in line for line in errors)
+    assert "nostart_ns" not in figures
