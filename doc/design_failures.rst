@@ -201,3 +201,17 @@ Ambient light and crossings
   output by about 10 mV where 20 mV was expected, and code 31 to 32 jumped by 16.7 mV. With the
   scaled DAC the same crossing calibrates to code 32 with -1.33 mV, and the dac bench gives
   0.18 LSB of DNL there (``make crossings``, 5797c60, extracted core). The cause inside the old DAC was not isolated further.
+
+Measurement fragments
+---------------------
+
+- **A fragment deleted the caller's window.** ``within.ctl`` deletes its inputs ``tfrom`` and
+  ``tto`` on the way out, so that a second call never reads stale ones. The first overload
+  deck used ``tto`` again for its peak swing, which then failed to measure and voided
+  ``peak_mv`` (overload, tt, working copy before 25a52bf). The peak is now taken to the end of
+  the run.
+- **A sharp resonance fell between samples.** The known-answer case of a pole followed by a
+  resonance with a Q of 16 gave 7.82 dB of peaking at 100 points a decade, against 8.07 dB
+  on a fine grid, because ``meas max`` takes the largest sample. The case now runs at 1000
+  points a decade. The ac benches keep 100 points a decade, since their responses have no
+  sharp peak (0.003 dB of peaking at tt).

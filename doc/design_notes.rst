@@ -311,3 +311,88 @@ to 3.21 mV (sigma 1.73 mV) without it, and the linear offset sum at ss_hot would
 With the present ``corefilter`` the linear offset sum at ss_hot is 2.18 + 2.46 + 1.99 =
 6.63 mV, over the 6 mV row. The cal bench with 16 mismatch samples stays inside the row, at
 -3.02 to 1.03 mV at tt and -2.19 to 3.21 mV at ss_hot (extracted, 35ab9ac).
+
+Overload and re-enable
+----------------------
+
+A near target can return an echo far above full scale just ahead of the far target that is
+being ranged. The overload bench runs the wake sequence and, after calibration, drives a
+100 uA photodiode pulse of 20 ns with 200 ps edges, ten times full scale. The TIA and the
+post-amplifier clip, and ``outp - outn`` rises by only about 0.1 V instead of the 0.43 V of a
+linear response. ``recover_ns`` runs from the end of the falling edge until the output is back
+within 5 mV of its calibrated value for good, which the bench checks up to 1 us after the
+pulse.
+
+Every range bin behind the echo that the receiver has not recovered for is lost, at 15 cm a
+nanosecond. We hold the recovery to at most 30 ns, which leaves 4.5 m blind behind a
+saturating echo, so a far target a few metres behind a near one is still seen. The worst
+figure is 17.2 ns at ss_cold. The code is held by ``rx_ctrl`` from ``ready`` until ``en``
+falls, and the comparator is not strobed after the search, so the pulse cannot reach it
+through the circuit. The bench still reads the code before and after the pulse, and the row
+on ``code_kept`` catches a glitch of the logic or its supply.
+
+The reenable bench drops ``en`` 1.35 us after its first rise, inside the search (the deck
+checks that ``cal`` is high and that a strobe has been given), and raises it again 200 ns
+later. ``en`` low resets ``rx_ctrl`` at once and powers the analog blocks down, so the second
+rise starts a whole new sequence. The sequence and settling fragments take their events after
+the last rising edge of ``en``. The second calibration gives the same code as a single
+wake-up at every corner, and its offset is within 0.08 mV of the overload bench's. The
+wake-up is about 10 ns shorter than in the wake bench only because the second edge meets the
+50 MHz clock at another phase. The 10 uA pulse after the second calibration gives 37.0 to
+51.4 mV over the corners.
+
+The figures below are from ``signoff sim signoff/mazlit.toml overload reenable --corner
+tt,ss_cold,ss_hot,ff_hot -j 2`` at commit 25a52bf, on the extracted core with every other
+block as its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - recover_ns
+     - peak_mv
+     - undershoot_mv
+     - code before and after
+     - reenable offset_mv
+     - reenable offset_raw_mv
+     - reenable wake_ns
+     - reenable code
+   * - tt
+     - 15.4
+     - 108.1
+     - -15.1
+     - 32, 32
+     - -0.24
+     - -2.02
+     - 1478.9
+     - 32
+   * - ss_cold
+     - 17.2
+     - 92.5
+     - -1.6
+     - 33, 33
+     - 1.73
+     - -3.85
+     - 1440.6
+     - 33
+   * - ss_hot
+     - 12.8
+     - 125.3
+     - -4.2
+     - 32, 32
+     - -1.21
+     - -3.29
+     - 1479.9
+     - 32
+   * - ff_hot
+     - 9.1
+     - 118.1
+     - -2.1
+     - 32, 32
+     - 0.11
+     - -1.83
+     - 1478.2
+     - 32
+
+Neither bench runs with mismatch samples, and the offset rows of the cal bench remain the
+ones that carry the mismatch.

@@ -70,8 +70,10 @@ schematic in LVS (24 devices, 13 ports), with 770 fF of extracted wiring over al
 two planted faults are caught: `dac_short_bit5` by the dac_monotonic row (-1.89 uA at ff_hot)
 and `layout_out_beside_in` by the bandwidth row (240 MHz at ss_cold). The model row is not
 measured yet and stands in `signoff/pending`, with the model itself, the logic's leakage at
-transistor level, the two remaining faults, the datasheet and the known-answer tests of the
-decks' inline measurements.
+transistor level, the two remaining faults and the datasheet.
+
+The overload and reenable rows were added after that run. Their figures at the four corners
+come from `signoff sim` and are given in `doc/design_notes.rst` (Overload and re-enable).
 
 ## Layout
 
@@ -103,9 +105,28 @@ are driven through 1 kohm with 200 ps edges.
 | wake | power-down, wake-up, calibration and one 10 uA pulse, with `rx_ctrl` in Icarus through d_cosim | `wake_ns` (enable to within 5 mV of the calibrated output), `idd_ma`, `pulse_mv`, `code`, `ref_err_mv` 1 ns before `fast` falls, `ref_hold_mv` at the last strobe |
 | cal | the same sequence without light, 16 mismatch samples at every corner | `offset_mv` (mean over 100 ns from 200 ns after `ready`), `offset_raw_mv` (code 32 with the half-unit sink on, in the last 100 ns before the search) |
 | ambient | the wake sequence with 18 uA of DC photocurrent from time zero through 1.2 us of power-down, and the 10 uA pulse on top | `offset_mv`, `offset_raw_mv`, `wake_ns`, `pulse_mv`, `code`, `in_pd_v` (`in` at the end of power-down) |
+| overload | the wake sequence, then a 100 uA photodiode pulse of 20 ns with 200 ps edges (ten times full scale) | `recover_ns` (end of the pulse to within 5 mV of the calibrated output for good), `code_before`, `code_after`, `code_kept`, `peak_mv` and `undershoot_mv` against the calibrated output, `offset_mv` |
+| reenable | `en` rises, falls during the search while `cal` is high, and rises again 200 ns later, then one 10 uA pulse | `offset_mv`, `offset_raw_mv`, `wake_ns` from the second rising edge, `pulse_mv`, `code`, `off_ns` |
 | core_ac | `signoff/rx_core.toml`: the drawn core alone, from the photodiode network to `out` with the post-amplifier as its load | `bw_mhz` |
 | logic | Icarus self-checking bench around a model of the receiver, and a reset test from unknown flops | `failures`, `reset_unknowns` |
 | flow | `flow/run.sh`: the stock OpenROAD flow on sky130hd to GDS, slack at the slow and fast libraries with a 5% derate, and the DRC of the routed block | `setup_slack_ns`, `hold_slack_ns`, `violations` |
+
+Figures that several decks share are defined once, in ngspice control fragments in `bench/`
+that the decks source. Each fragment deletes its results before it measures, so a missed
+measure leaves a figure undefined and voids the run. Each has known-answer cases in
+`tests/cases/`, run by `make check`.
+
+| fragment | gives | used by |
+|---|---|---|
+| `bandwidth.ctl` | value at 1 MHz, first -3 dB crossing, peaking clamped at 0 | ac (twice), core_ac |
+| `overshoot.ctl` | base, settled value, peak and overshoot of a pulse | step |
+| `sequence.ctl` | enable edge, `fast`, `ready`, settled window and code of the last wake-up | wake, cal, ambient, overload, reenable |
+| `code.ctl` | code on d5 to d0 at a given time | sequence.ctl, overload |
+| `offset.ctl` | calibrated and raw offset windows | wake, cal, ambient, overload, reenable |
+| `within.ctl` | last entry into the 5 mV band around the calibrated output | settle.ctl, overload |
+| `settle.ctl` | wake-up settling time and 10 uA pulse | wake, ambient, reenable |
+| `margin.ctl` | smallest phase margin over every unity crossing | loop |
+| `worst.ctl` | larger of two cases | startup |
 
 ## Commands
 
