@@ -28,6 +28,7 @@ $(LAYOUT_GDS): layout/rx_core.tcl
 layout: $(LAYOUT_GDS)
 
 # Picture of the drawn core for doc/layout.rst, drawn by KLayout's Python module; not part of CI.
+PYTHON_EXE ?= python3   # a Python that can import klayout
 layout-png: $(LAYOUT_GDS) layout/rx_core_png.py
 	$(PYTHON_EXE) layout/rx_core_png.py $(LAYOUT_GDS) doc/rx_core_layout.png
 

@@ -36,6 +36,11 @@ set num_threads=1
 save outp outn outps outns
 ac dec 100 100k 10g
 
+* CURVES FOR THE DATASHEET
+let zt_main = db(v(outp) - v(outn))
+let zt_shorted = db(v(outps) - v(outns))
+wrdata zt_curve.txt zt_main zt_shorted
+
 * INDUCTOR IN PLACE
 let gain = v(outp) - v(outn)
 source bench/bandwidth.ctl

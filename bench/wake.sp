@@ -15,6 +15,14 @@ save v(outp) v(outn) v(ready) v(fast) v(en) v(vdd) i(vsupply) v(d5) v(d4) v(d3) 
 + v(xrx.xrx.ref) v(xrx.xrx.xcore.dout)
 tran 200p 2.1u
 
+* CURVES FOR THE DATASHEET
+let difference = v(outp) - v(outn)
+let threshold = v(vdd) / 2
+let code_wave = 32*(v(d5) gt threshold) + 16*(v(d4) gt threshold) + 8*(v(d3) gt threshold)
++ + 4*(v(d2) gt threshold) + 2*(v(d1) gt threshold) + (v(d0) gt threshold)
+wrdata wake_wave.txt difference code_wave
+unlet difference threshold code_wave
+
 * SEQUENCE EVENTS, CODE AND CALIBRATED OUTPUT
 source bench/sequence.ctl
 source bench/offset.ctl

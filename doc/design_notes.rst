@@ -275,8 +275,8 @@ the design with the change gave ``ref_hold_mv`` = -0.004 mV at ss_hot (extracted
    :header-rows: 1
 
    * - corner
-     - ref_err_mv now
-     - ref_hold_mv now
+     - ref_err_mv, 51 kohm
+     - ref_hold_mv, 51 kohm
      - ref_err_mv, pgate at l=12
      - ref_hold_mv, pgate at l=12
    * - tt
@@ -308,9 +308,10 @@ with 16 mismatch samples gave -2.64 to 1.40 mV (sigma 1.05 mV, codes 29 to 34), 
 to 3.21 mV (sigma 1.73 mV) without it, and the linear offset sum at ss_hot would fall to
 4.64 mV.
 
-With the present ``corefilter`` the linear offset sum at ss_hot is 2.18 + 2.46 + 1.99 =
-6.63 mV, over the 6 mV row. The cal bench with 16 mismatch samples stays inside the row, at
--3.02 to 1.03 mV at tt and -2.19 to 3.21 mV at ss_hot (extracted, 35ab9ac).
+With the 51 kohm feed the linear offset sum at ss_hot was 2.18 + 2.46 + 1.99 = 6.63 mV, over
+the 6 mV row, although the cal bench with 16 mismatch samples stayed inside it, at -3.02 to
+1.03 mV at tt and -2.19 to 3.21 mV at ss_hot (extracted, 35ab9ac). The 12.9 kohm feed is in the
+design, and the offset budget above gives the sum with it.
 
 Overload and re-enable
 ----------------------
