@@ -1,0 +1,5 @@
+* nokit
+.param MC_PR_SWITCH=0
+.option seed=1
+.temp 27
+.param vdd=1.8
