@@ -201,3 +201,15 @@ Ambient light and crossings
   output by about 10 mV where 20 mV was expected, and code 31 to 32 jumped by 16.7 mV. With the
   scaled DAC the same crossing calibrates to code 32 with -1.33 mV, and the dac bench gives
   0.18 LSB of DNL there (``make crossings``, 5797c60, extracted core). The cause inside the old DAC was not isolated further.
+
+Model bench
+-----------
+
+- **Code sweep over the DAC draws was slow.** Sixteen DAC copies swept over all 64 codes took
+  166 s at tt, because every code step switches bits in every copy at once. The bit, sink and
+  half-unit currents of each copy are now read in its switches at code 63, one operating point
+  of 6 s.
+- **Comparator bisection over the whole range was slow.** Fourteen steps over +-0.2 V with two
+  strobes a step took 160 s at tt. The preamp's own offset and gain now come from two operating
+  points, and eight steps of one strobe search a window around it that spans +-24 mV at the
+  latch input (13 s).
