@@ -48,7 +48,8 @@ def comparator_offsets(output: str) -> np.ndarray:
     resolution = 2 * window / 2 ** decks.SEARCH_STEPS
     at_edge = np.abs(np.abs(found - centre) - window) < 2 * resolution
     if np.any(at_edge):
-        raise SimulationError(f"comparator offset at the edge of its window in draws {[int(index) + 1 for index in np.flatnonzero(at_edge)]}")
+        copies = [int(index) + 1 for index in np.flatnonzero(at_edge)]
+        raise SimulationError(f"comparator offset at the edge of its window in draws {copies}")
     return found
 
 
@@ -64,19 +65,26 @@ def main() -> int:
 
     # OPERATING POINT AND TRANSISTORS
     names = list(decks.OP_NODES) + ["zt_diff", "zt_out"]
-    names += [f"{device}_{quantity}" for device in decks.SCHEMATIC_DEVICES for quantity in ("gm", "gmbs", "gds", "id")]
+    names += [f"{device}_{quantity}" for device in decks.SCHEMATIC_DEVICES
+              for quantity in ("gm", "gmbs", "gds", "id")]
     first = in_parallel({"op": decks.operating_point(setup), "receiver": decks.receiver_noise(setup)})
     op = spice.figures(first["op"], names, "operating_point")
-    transistor = spice.figures(first["receiver"], ["transistor_noise_na", "transistor_noise_short_na"], "receiver_noise")
+    transistor = spice.figures(first["receiver"], ["transistor_noise_na", "transistor_noise_short_na"],
+                               "receiver_noise")
 
     # BLOCKS AND DRAWS
     common_mode = (op["v_outp"] + op["v_outn"]) / 2
-    second = in_parallel({"blocks": decks.blocks(setup, op), "comparator": decks.comparator(setup, common_mode),
-                          "offsets": decks.offsets(setup), "dac": decks.dac_draws(setup, op),
-                          "reference": decks.reference(setup)})
+    second = in_parallel({
+        "blocks": decks.blocks(setup, op),
+        "comparator": decks.comparator(setup, common_mode),
+        "offsets": decks.offsets(setup),
+        "dac": decks.dac_draws(setup, op),
+        "reference": decks.reference(setup),
+    })
 
     # NOISE
-    block_figures = spice.figures(second["blocks"], ["fol_gm", "fol_gmbs", "fol_gds", "sink_gds", "dac_half"], "blocks")
+    block_figures = spice.figures(second["blocks"], ["fol_gm", "fol_gmbs", "fol_gds", "sink_gds", "dac_half"],
+                                  "blocks")
     blocks = fit.blocks(setup.folder, block_figures, wiring(setup))
     transfer, transfer_short = fit.transfer(setup.folder, blocks.frequency)
     frontend, frontend_short = network.from_bench(netlist.read(setup.root / "bench" / "frontend.spice"))
@@ -84,6 +92,8 @@ def main() -> int:
     model_noise_short, _ = noise.integrated(blocks, frontend_short, transfer_short)
 
     # OFFSET SOURCES
+    if op["zt_diff"] <= 0:
+        raise SimulationError(f"outp - outn falls for a current into in ({op['zt_diff']:.4g} ohm)")
     post_gain = op["zt_diff"] / op["zt_out"]
     tia = draws(second["offsets"], "tia", decks.COPIES, "offsets")
     raw = draws(second["offsets"], "raw", decks.COPIES, "offsets")
@@ -91,14 +101,15 @@ def main() -> int:
     post_mean, post_sigma = offset.sample(offset.post_offsets(tia, raw, post_gain), "post")
     nominal = spice.table(setup.folder / "dac_transfer.txt", ["dac_current"], rows=64)["dac_current"]
     bits, sink = dac.bits_of(nominal)
-    bit_draws = np.column_stack([draws(second["dac"], f"bit{bit}", decks.COPIES, "dac_draws") for bit in range(dac.BITS)])
+    bit_draws = np.column_stack([draws(second["dac"], f"bit{bit}", decks.COPIES, "dac_draws")
+                                 for bit in range(dac.BITS)])
     sink_draws = draws(second["dac"], "sink", decks.COPIES, "dac_draws")
     half_draws = draws(second["dac"], "half", decks.COPIES, "dac_draws")
     comparator = comparator_offsets(second["comparator"])
     reference = spice.table(setup.folder / "reference.txt", ["time", "ref_error"])
+    if reference["time"][-1] < decks.strobe_times()[-1]:
+        raise SimulationError("reference.txt ends before the last strobe")
     reference_error = np.interp(decks.strobe_times(), reference["time"], reference["ref_error"])
-    if op["zt_diff"] <= 0:
-        raise SimulationError(f"outp - outn falls for a current into in ({op['zt_diff']:.4g} ohm)")
 
     sink_mean, sink_sigma = offset.sample(sink_draws, "sink")
     half_mean, half_sigma = offset.sample(half_draws, "half")
@@ -135,12 +146,19 @@ def main() -> int:
 
     # DETAILS FOR THE NOTES
     details = [f"{name} share {value:.3f}" for name, value in shares.items()]
-    details += [f"codes {codes.min()} to {codes.max()}", f"unit sigma {model.unit_sigma * 1e9:.2f} nA",
-                f"tia {tia_mean * 1e3:.3f} +- {tia_sigma * 1e3:.3f} mV", f"post {post_mean * 1e3:.3f} +- {post_sigma * 1e3:.3f} mV",
-                f"sink sigma {model.sink_sigma * 1e9:.1f} nA, draws {sink_mean * 1e6:.3f} uA against {sink * 1e6:.3f} uA", f"half {model.half * 1e9:.1f} +- {model.half_sigma * 1e9:.1f} nA",
-                f"comparator {model.comparator_mean * 1e3:.3f} +- {model.comparator_sigma * 1e3:.3f} mV",
-                f"reference error {reference_error[-1] * 1e6:.2f} uV", f"decision noise {model.noise_sigma * 1e3:.3f} mV",
-                f"post gain {post_gain:.4f}", f"transimpedance {op['zt_diff']:.1f} ohm"]
+    details += [
+        f"codes {codes.min()} to {codes.max()}",
+        f"unit sigma {model.unit_sigma * 1e9:.2f} nA",
+        f"tia {tia_mean * 1e3:.3f} +- {tia_sigma * 1e3:.3f} mV",
+        f"post {post_mean * 1e3:.3f} +- {post_sigma * 1e3:.3f} mV",
+        f"sink {sink * 1e6:.3f} uA, draws {sink_mean * 1e6:.3f} +- {sink_sigma * 1e6:.3f} uA",
+        f"half {model.half * 1e9:.1f} nA, draws {half_mean * 1e9:.1f} +- {half_sigma * 1e9:.1f} nA",
+        f"comparator {comparator_mean * 1e3:.3f} +- {comparator_sigma * 1e3:.3f} mV",
+        f"reference error {reference_error[-1] * 1e6:.2f} uV at the last strobe",
+        f"decision noise {model.noise_sigma * 1e3:.3f} mV",
+        f"post gain {post_gain:.4f}",
+        f"transimpedance {op['zt_diff']:.1f} ohm",
+    ]
     (setup.folder / "model.txt").write_text("\n".join(details) + "\n")
     print("\n".join(details), file=sys.stderr)
     return 0

@@ -10,7 +10,8 @@ def draw(model: offset.OffsetModel, count: int, rng) -> dict:
     """One part a burst: its mismatch and the noise at each of its decisions."""
     tia = rng.normal(model.tia_mean, model.tia_sigma, count)
     post = rng.normal(model.post_mean, model.post_sigma, count)
-    unit_errors = rng.normal(0.0, 1.0, (count, dac.BITS)) * model.unit_sigma * np.sqrt(2.0 ** np.arange(dac.BITS))
+    weights = np.sqrt(2.0 ** np.arange(dac.BITS))
+    unit_errors = rng.normal(0.0, 1.0, (count, dac.BITS)) * model.unit_sigma * weights
     return {
         "raw": model.post_gain * tia + post,
         "bits": model.bits + unit_errors,

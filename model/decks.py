@@ -284,8 +284,10 @@ def comparator(setup: Setup, common_mode: float, copies: int = COMPARATOR_COPIES
 
     # PREAMP OFFSET AND GAIN
     control = ["set num_threads=1", "op"]
-    control += [f'let out = v(prep{copy}) - v(pren{copy})\nset zero_{copy} = "$&out"' for copy in range(1, copies + 1)]
-    control += [f"alter vp{copy} dc = {PROBE / 2}\nalter vn{copy} dc = {-PROBE / 2}" for copy in range(1, copies + 1)]
+    for copy in range(1, copies + 1):
+        control += [f"let out = v(prep{copy}) - v(pren{copy})", f'set zero_{copy} = "$&out"']
+    for copy in range(1, copies + 1):
+        control += [f"alter vp{copy} dc = {PROBE / 2}", f"alter vn{copy} dc = {-PROBE / 2}"]
     control += ["op"]
     for copy in range(1, copies + 1):
         control += [f"let out = v(prep{copy}) - v(pren{copy})",
