@@ -182,7 +182,7 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/mazlit.toml model --corner C`` at commit
-83e4655, one corner at a time. The transistor figures are the ``.noise`` of the whole receiver
+6d78ca1, one corner at a time. The transistor figures are the ``.noise`` of the whole receiver
 with the extracted ``rx_core`` and every other block as its schematic. All the other figures
 come from the model.
 
@@ -259,8 +259,9 @@ come from the model.
      - 99.98%
      - 5.08
 
-The bench took 53 to 75 s of CPU a corner (48 to 70 s user and about 5 s system), with two ngspice
-runs at a time and one thread each, and 33 to 41 s of wall time.
+In that run the bench took 34 to 43 s of CPU a corner (31 to 41 s user and about 2.5 s system),
+with two ngspice runs at a time and one thread each, and 20 to 27 s of wall time. An earlier run
+of the same decks at 83e4655 took up to 75 s of CPU a corner.
 
 Fault
 -----
