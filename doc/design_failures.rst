@@ -215,3 +215,15 @@ Measurement fragments
   on a fine grid, because ``meas max`` takes the largest sample. The case now runs at 1000
   points a decade. The ac benches keep 100 points a decade, since their responses have no
   sharp peak (0.003 dB of peaking at tt).
+
+Model bench
+-----------
+
+- **Code sweep over the DAC draws was slow.** Sixteen DAC copies swept over all 64 codes took
+  166 s at tt, because every code step switches bits in every copy at once. The bit, sink and
+  half-unit currents of each copy are now read in its switches at code 63, one operating point
+  of 6 s.
+- **Comparator bisection over the whole range was slow.** Fourteen steps over +-0.2 V with two
+  strobes a step took 160 s at tt. The preamp's own offset and gain now come from two operating
+  points, and eight steps of one strobe search a window around it that spans +-24 mV at the
+  latch input (13 s).
