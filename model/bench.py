@@ -8,7 +8,7 @@ import numpy as np
 from . import bursts, dac, decks, fit, netlist, network, noise, offset, spice
 from .spice import SimulationError
 
-WORKERS = 2
+WORKERS = 1    # signoff runs the corners side by side, one core each
 LIMIT = 6e-3    # V, offset after calibration either side of zero
 
 
