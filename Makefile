@@ -1,4 +1,5 @@
 IVERILOG = iverilog
+YOSYS = yosys
 PYTHON = python3
 SIGNOFF = signoff
 BUILD = build
@@ -9,13 +10,30 @@ MAGIC = magic
 PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELL_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELL_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CTRL_JSON = $(BUILD)/synth/rx_ctrl.json
+CTRL_CELLS = $(BUILD)/synth/rx_ctrl_cells.spice
 
-all: $(RTL_VVP) $(LAYOUT_GDS)
+all: $(RTL_VVP) $(LAYOUT_GDS) $(CTRL_CELLS)
 
 # RTL FOR D_COSIM
 $(RTL_VVP): rtl/rx_ctrl.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s rx_ctrl -o $@ $<
+
+# RX_CTRL IN CELLS
+# Mapped to the kit's sky130_fd_sc_hd cells at typical, clock gate included, and written out as
+# transistors for the pd bench. The other whole-circuit benches keep the RTL in Icarus.
+$(CTRL_JSON): rtl/rx_ctrl.sv synth/rx_ctrl.tcl
+	mkdir -p $(@D)
+	RTL=$< LIBERTY=$(CELL_LIBERTY) JSON=$@ REPORT=$(@D)/rx_ctrl.stat \
+	  $(YOSYS) -q -l $(@D)/yosys.log -c synth/rx_ctrl.tcl
+
+$(CTRL_CELLS): $(CTRL_JSON) synth/cells_spice.py
+	$(PYTHON) synth/cells_spice.py $< $(CELL_SPICE) $@
+
+cells: $(CTRL_CELLS)
 
 # DRAWN CORE
 # Magic reports a script error only in its log, so the GDS is removed first and must exist after.
@@ -37,7 +55,7 @@ demo: all
 	$(SIGNOFF) sim signoff/mazlit.toml wake --corner tt
 
 # TESTS
-# Known answers for the measurement fragments of the benches
+# Known answers for the measurement fragments of the benches and for the cell netlist writer
 check:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
@@ -65,4 +83,5 @@ mismatch: all
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: all layout layout-png demo check test crossings mismatch clean
+.DELETE_ON_ERROR:
+.PHONY: all cells layout layout-png demo check test crossings mismatch clean
