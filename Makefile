@@ -67,7 +67,8 @@ test: all check
 
 # OUTSIDE CI
 # Each block's shortest bench at the crossings of process, supply, temperature and passives
-# that the locked corners leave out. The loop rows run at -20 and 85 C at every crossing.
+# that the locked corners leave out. The loop rows run at -20 and 85 C at every crossing. The pd
+# bench simulates rx_ctrl as transistors and takes about 6.5 minutes a crossing.
 JOBS ?= 3
 CROSSINGS = ss_cold,ss_cold_hv,ff_hot_lv,ff_cold_hv,sf_cold_lv,fs_cold_lv,sf_hot_hv,fs_hot_hv,ss_hot_rclow,ff_hot_rchigh
 crossings: all

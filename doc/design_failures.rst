@@ -79,6 +79,25 @@ Logic
 - **An Icarus quirk.** ``$isunknown`` on a concatenation of known values returned 1 in Icarus 13,
   so the testbenches test single signals or bits.
 
+Logic at transistor level
+-------------------------
+
+These were met while ``rx_ctrl`` was first synthesised into standard cells for the pd bench
+(``make cells`` and ``signoff sim``, fc9730d).
+
+- **Power-domain cells in the mapping.** With the whole typical Liberty, abc used
+  lpflow_inputiso1p_1 and lpflow_isobufsrc_1, which are isolation cells for a second supply.
+  dfflibmap and abc now exclude the lpflow and probe cells, as the flow's platform does.
+- **A buffer on an alias.** ``assign run_n = sync[1]`` left two names on one net, and
+  ``insbuf`` placed a buf_1 between them. The script now splits the vectors before it purges
+  the names, so a buffer is only added where a port would need one (none at present).
+- **An unused tie output taken for an open input.** Yosys gives the directions of connected
+  pins only, so the unused LO pin of conb_1 looked like an open input and the generator
+  stopped. It now takes the pin directions from the Liberty blackboxes that Yosys reads.
+- **Run time of the pd bench.** With some 1300 transistors of logic a corner takes about
+  6.5 minutes, against 32 s with the logic in Icarus. KLU brought the tt run to 4.7 minutes and
+  moved ``idd_ua`` from 3.83 to 3.86 nA, so the deck keeps the default solver like the others.
+
 Benches
 -------
 

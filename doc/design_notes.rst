@@ -189,6 +189,101 @@ Logic
   40 to 60 ns after ``en``, so ``ready`` comes 1480 to 1500 ns after ``en`` depending on the
   clock phase (1485 ns in the wake bench at tt).
 
+Logic at transistor level
+-------------------------
+
+The pd bench runs ``rx_ctrl`` as transistors, so that the power-down current holds the leakage
+of the logic and whatever the running clock draws through the clock gate. ``make`` builds the
+netlist from the RTL in two steps:
+
+- Yosys reads ``rtl/rx_ctrl.sv`` through its built-in slang front end and maps it onto the
+  kit's sky130_fd_sc_hd cells against the typical Liberty (``sky130_fd_sc_hd__tt_025C_1v80.lib``),
+  with ``synth/rx_ctrl.tcl``. The lpflow and probe cells are excluded. Constants go to a
+  conb_1 tie cell, and the clock gate ``clk & en`` stays as Yosys maps it, one and2_0 that
+  drives the clock pins of all 25 flops.
+- ``synth/cells_spice.py`` reads the Yosys JSON and writes ``build/synth/rx_ctrl_cells.spice``.
+  Each instance follows the port order of the kit's cell SPICE, which differs from the Verilog
+  order, and VPWR and VPB go to the logic supply, VGND and VNB to ground. Only the subcircuits
+  of the cells used are copied from the kit's ``sky130_fd_sc_hd.spice``.
+
+The synthesis command is::
+
+    RTL=rtl/rx_ctrl.sv LIBERTY=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib \
+      JSON=build/synth/rx_ctrl.json REPORT=build/synth/rx_ctrl.stat yosys -c synth/rx_ctrl.tcl
+
+At fc9730d it gives 108 cells of 37 types and 1135 um2 of cell area, with 1269 transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cells
+     - count
+   * - dfrtp_1 (reset flops)
+     - 20
+   * - dfstp_1 (set flops: ``fast``, ``dac[5]``, two bits of ``bit_index``, one state bit)
+     - 5
+   * - and2_0 (one of them the clock gate)
+     - 4
+   * - conb_1 (tie)
+     - 1
+   * - other combinational cells
+     - 78
+
+The standard cells are built from the kit's own devices (pfet_01v8_hvt, nfet_01v8 and
+special_nfet_01v8, with res_generic_po in the tie cell). Our own circuits use only the devices
+named in the specification, and the cells are taken from the kit as they are, with one
+addition. The kit's cell SPICE gives no junction areas, and ngspice then leaves the drain and
+source diodes out, so the generator gives every MOSFET the areas and perimeters of a 0.29 um
+diffusion strip, as in our own circuits. In a scratch operating point of the logic alone in
+reset at ff_hot this added 0.2 nA (11.0 against 10.8 nA).
+
+The netlist was run once through a wake-up in a scratch deck of the logic alone at tt
+(fc9730d), with a behavioural comparator that holds ``dec`` high while the code is above 45.
+``on`` rose 43 ns and ``ready`` 1483 ns after ``en``, the search ended on code 45, and the
+logic drew 21.7 uA while it ran. This is the only functional run of the cells. The logic bench
+checks the RTL.
+
+``bench/ctrl_cells.spice`` wraps the netlist under the name and ports of the d_cosim wrapper and
+feeds it from a source of its own at ``{vdd}``. The deck prints ``idd_ua`` as the sum of both
+sources and ``idd_logic_ua`` as the logic share. The clock runs at 50 MHz through 1 kohm and
+``en`` stays low, so the asynchronous reset holds every flop. The wake, cal and ambient benches
+keep ``rx_ctrl`` in Icarus.
+
+The figures below come from ``signoff sim signoff/mazlit.toml pd --corner C`` at fc9730d, with
+``rx_core`` extracted and the other analog blocks as their schematic. Each corner takes about
+6.5 minutes, against 32 s with the logic in Icarus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - idd_ua (uA)
+     - idd_logic_ua (uA)
+     - in_light_v (V)
+   * - tt
+     - 0.0038
+     - 0.0028
+     - 0.049
+   * - ss_cold
+     - 0.0025
+     - 0.0023
+     - 0.047
+   * - ss_hot
+     - 0.0065
+     - 0.0026
+     - 0.073
+   * - ff_hot
+     - 0.110
+     - 0.013
+     - 0.053
+
+The ff_hot figure is 27 times below the 3 uA limit. The logic adds 13 nA there, and
+the receiver draws 97 nA as before. Below about 3 nA the logic share is at the floor of the
+simulator. ngspice places its gmin of 1e-12 S across the junctions, and a scratch operating
+point of the logic alone at tt gave 1.22 nA with the default gmin and 0.33 nA with 1e-14 S.
+The transient average is also 1.3 to 2.1 nA above the operating point of the same run at every
+corner. We have not traced that difference, which is under a thousandth of the limit.
+
 Power-down input
 ----------------
 

@@ -69,9 +69,14 @@ The drawn core is DRC clean in the kit's KLayout deck and in Magic's full rules 
 schematic in LVS (24 devices, 13 ports), with 770 fF of extracted wiring over all its nets. The
 two planted faults are caught: `dac_short_bit5` by the dac_monotonic row (-1.89 uA at ff_hot)
 and `layout_out_beside_in` by the bandwidth row (240 MHz at ss_cold). The model row is not
-measured yet and stands in `signoff/pending`, with the model itself, the logic's leakage at
-transistor level, the two remaining faults, the datasheet and the known-answer tests of the
-decks' inline measurements.
+measured yet and stands in `signoff/pending`, with the model itself, the remaining circuit
+fault, the datasheet and the known-answer tests of the decks' inline measurements.
+
+Since that run, the pd bench holds `rx_ctrl` as transistors in the kit's standard cells, and
+its power-down row above still has the logic in Icarus. With the cells, `signoff sim` of commit
+fc9730d gave 0.110 uA at ff_hot, of which the logic draws 0.013 uA (extracted core,
+`doc/design_notes.rst`). The logic fault `logic_ready_early` gave 472 failures in the logic
+bench (`signoff sim` of the logic bench on a patched copy of fc9730d).
 
 ## Layout
 
@@ -98,7 +103,7 @@ are driven through 1 kohm with 200 ps edges.
 | loop | Middlebrook double injection between each follower output and its Rf | `pm_main_deg`, `pm_dummy_deg`, the smallest margin over every unity crossing |
 | step | 10 uA, 20 ns pulse with 200 ps edges | `overshoot_pct` of outp - outn over its settled pulse value |
 | startup | `on` rising from a zero state, and a 10 us supply ramp with `on` high timed from vdd at 95% | `start_ns` to 5% of the final reference current, `settle_ns` to 0.3%, worst case |
-| pd | `en` low with the 50 MHz clock running into the logic, dark and then with 18 uA of light | `idd_ua`, supply current averaged over 0.5 us in the dark, and `in_light_v` under light |
+| pd | `en` low with the 50 MHz clock running into `rx_ctrl` as transistors in the kit's standard cells, synthesised from the RTL, dark and then with 18 uA of light | `idd_ua`, supply current of the receiver and the logic averaged over 0.5 us in the dark, the logic's share `idd_logic_ua`, and `in_light_v` under light |
 | dac | the DAC alone behind the bias block, code swept 0 to 63, `in` held at 0.62 V | `dac_sink_ua` at code 0, `dac_source_ua` at code 63, `dac_lsb_ua`, `dac_dnl_lsb`, `dac_min_step_ua`, the half unit, and the change of both full scales from 0.5 to 0.75 V |
 | wake | power-down, wake-up, calibration and one 10 uA pulse, with `rx_ctrl` in Icarus through d_cosim | `wake_ns` (enable to within 5 mV of the calibrated output), `idd_ma`, `pulse_mv`, `code`, `ref_err_mv` 1 ns before `fast` falls, `ref_hold_mv` at the last strobe |
 | cal | the same sequence without light, 16 mismatch samples at every corner | `offset_mv` (mean over 100 ns from 200 ns after `ready`), `offset_raw_mv` (code 32 with the half-unit sink on, in the last 100 ns before the search) |
@@ -118,9 +123,10 @@ The tests build everything from source and run `signoff run` on every configurat
 
     make test
 
-Both need [signoff](#sign-off), ngspice 45 with d_cosim (`ivlng.so`), Icarus Verilog, Magic, Netgen,
-KLayout and the SKY130 PDK under `$PDK_ROOT`, which this machine provides. `make` draws the core
-with Magic into `build/layout/rx_core.gds` before any bench runs. `.ci/run` installs the Debian
+Both need [signoff](#sign-off), ngspice 45 with d_cosim (`ivlng.so`), Icarus Verilog, Yosys with
+its built-in `read_slang`, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`, which this
+machine provides. `make` draws the core with Magic into `build/layout/rx_core.gds` and
+synthesises `rx_ctrl` into `build/synth/rx_ctrl_cells.spice` before any bench runs. `.ci/run` installs the Debian
 and Python packages that are missing and runs `make test`, then prints `signoff/pending`.
 
 Two runs outside CI record the design beyond the locked corners. `make crossings` runs each
@@ -142,6 +148,7 @@ item that failed stands in `signoff/pending` with its reason.
 | `circuit/` | one ngspice subcircuit per block, and `rx.spice` with the instances and the wire loads between blocks |
 | `layout/` | `rx_core.tcl`, the Magic script that draws the core, and the script of its picture |
 | `rtl/` | `rx_ctrl.sv`, the sequencer and SAR |
+| `synth/` | the Yosys script that maps `rx_ctrl` into the kit's standard cells, and the writer of its transistor-level netlist |
 | `bench/` | ngspice decks, the input network and the co-simulation wrapper of the logic |
 | `signoff/` | the configurations of the receiver and of the drawn core, the locked limits and the pending list |
 | `crossings/`, `mismatch/` | the configurations of the two runs outside CI |
