@@ -1,3 +1,4 @@
+import json
 import os
 import subprocess
 import sys
@@ -17,9 +18,30 @@ import cells_spice  # noqa: E402
 
 def generate(tmp_path, case, kit=CASES / "kit.spice", top="top"):
     out = tmp_path / "cells.spice"
-    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / case), str(kit), str(out),
+    result = subprocess.run([sys.executable, str(SCRIPT), str(case), str(kit), str(out),
                              "--top", top], capture_output=True, text=True, timeout=60)
     return result, out
+
+
+# BAD VARIANTS OF THE KNOWN NETLIST
+def variant(tmp_path, change):
+    design = json.loads((CASES / "small.json").read_text())
+    cells = design["modules"]["top"]["cells"]
+    if change == "missing_cell":
+        cells["$abc$12$auto$1"]["type"] = "sky130_fd_sc_hd__xor2_1"
+    elif change == "open_input":
+        del cells["state_reg"]["connections"]["RESET_B"]
+    elif change == "undriven":
+        cells["state_reg"]["connections"]["D"] = ["x"]
+    path = tmp_path / f"{change}.json"
+    path.write_text(json.dumps(design))
+    return path
+
+
+def truncated(tmp_path, name, size):
+    path = tmp_path / f"truncated_{name}"
+    path.write_text((CASES / name).read_text()[:size])
+    return path
 
 
 def subckt(text, name):
@@ -31,7 +53,7 @@ def subckt(text, name):
 
 # KNOWN NETLIST
 def test_instances_follow_the_spice_port_order(tmp_path):
-    result, out = generate(tmp_path, "small.json")
+    result, out = generate(tmp_path, CASES / "small.json")
     assert result.returncode == 0, result.stderr
     assert subckt(out.read_text(), "top") == [
         ".subckt top vdd vss clk rst_n a q_1 q_0 y",
@@ -44,7 +66,7 @@ def test_instances_follow_the_spice_port_order(tmp_path):
 
 
 def test_only_used_cells_are_copied(tmp_path):
-    result, out = generate(tmp_path, "small.json")
+    result, out = generate(tmp_path, CASES / "small.json")
     assert result.returncode == 0, result.stderr
     text = out.read_text()
     assert "generated" in text.splitlines()[0].lower()
@@ -58,7 +80,7 @@ def test_only_used_cells_are_copied(tmp_path):
 
 
 def test_junctions_from_width(tmp_path):
-    result, out = generate(tmp_path, "small.json")
+    result, out = generate(tmp_path, CASES / "small.json")
     assert result.returncode == 0, result.stderr
     nand = subckt(out.read_text(), "sky130_fd_sc_hd__nand2_1")
     assert nand[1].endswith("w=1e+06u l=150000u ad=0.29 as=0.29 pd=2.58 ps=2.58")
@@ -80,7 +102,7 @@ def test_spice_numbers():
 
 def test_real_kit_port_order(tmp_path):
     assert KIT.is_file(), f"the kit's cell SPICE is missing: {KIT}"
-    result, out = generate(tmp_path, "gate.json", kit=KIT, top="gate")
+    result, out = generate(tmp_path, CASES / "gate.json", kit=KIT, top="gate")
     assert result.returncode == 0, result.stderr
     assert subckt(out.read_text(), "gate")[1:3] == [
         "xclock_gate en clk vss vss vdd vdd clk_gated sky130_fd_sc_hd__and2_0",
@@ -89,24 +111,37 @@ def test_real_kit_port_order(tmp_path):
 
 
 # BAD INPUTS
-@pytest.mark.parametrize("case, kit, message", [
-    ("missing_cell.json", "kit.spice", "sky130_fd_sc_hd__xor2_1"),
-    ("garbled.json", "kit.spice", "cannot read the Yosys netlist"),
-    ("small.json", "no_ends.spice", "has no .ends"),
-    ("small.json", "absent.spice", "cannot read the kit"),
-    ("absent.json", "kit.spice", "cannot read the Yosys netlist"),
-    ("open_input.json", "kit.spice", "input RESET_B of state_reg"),
-    ("undriven.json", "kit.spice", "connected to 'x'"),
+@pytest.mark.parametrize("change, message", [
+    ("missing_cell", "sky130_fd_sc_hd__xor2_1 of $abc$12$auto$1 is not in"),
+    ("open_input", "input RESET_B of state_reg"),
+    ("undriven", "connected to 'x'"),
 ])
-def test_bad_input_fails(tmp_path, case, kit, message):
-    result, out = generate(tmp_path, case, kit=CASES / kit)
+def test_bad_netlist_fails(tmp_path, change, message):
+    result, out = generate(tmp_path, variant(tmp_path, change))
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("case, kit, message", [
+    ("garbled", "kit", "cannot read the Yosys netlist"),
+    ("absent", "kit", "cannot read the Yosys netlist"),
+    ("small", "no_ends", "sky130_fd_sc_hd__dfrtp_1 has no .ends"),
+    ("small", "absent", "cannot read the kit"),
+])
+def test_unreadable_input_fails(tmp_path, case, kit, message):
+    cases = {"small": CASES / "small.json", "absent": tmp_path / "absent.json",
+             "garbled": truncated(tmp_path, "small.json", 700)}
+    kits = {"kit": CASES / "kit.spice", "absent": tmp_path / "absent.spice",
+            "no_ends": truncated(tmp_path, "kit.spice", 530)}
+    result, out = generate(tmp_path, cases[case], kit=kits[kit])
     assert result.returncode != 0
     assert message in result.stderr
     assert not out.exists()
 
 
 def test_wrong_top_fails(tmp_path):
-    result, out = generate(tmp_path, "small.json", top="other")
+    result, out = generate(tmp_path, CASES / "small.json", top="other")
     assert result.returncode != 0
     assert "no module other" in result.stderr
     assert not out.exists()

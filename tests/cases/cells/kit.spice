@@ -1,5 +1,3 @@
-* Small stand-in for the kit's cell SPICE, with the kit's port orders.
-
 .subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y
 X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 X1 VPWR B Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u

@@ -1,12 +1,0 @@
-* Small stand-in for the kit's cell SPICE, with the kit's port orders.
-
-.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y
-X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
-X1 VPWR B Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
-X2 Y A a_113_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
-X3 a_113_47# B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
-.ends
-
-.subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR
-+ Q
-X0 Q CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
