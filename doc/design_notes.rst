@@ -186,8 +186,9 @@ Logic
   in power-down even where the chip keeps the 50 MHz clock running. The pd bench runs with the
   clock toggling.
 - **Sequence times.** ``on`` and ``cal`` rise at the first edge after the synchroniser releases,
-  40 to 60 ns after ``en``, so ``ready`` comes 1480 to 1500 ns after ``en`` depending on the
-  clock phase (1485 ns in the wake bench at tt).
+  40 to 60 ns after ``en``, or 20 to 40 ns when ``en`` rises while ``clk`` is high and the
+  short first pulse clocks the synchroniser (see the design failures). ``ready`` follows
+  1440 ns later (1485 ns after ``en`` in the wake bench at tt).
 
 Logic at transistor level
 -------------------------
