@@ -35,12 +35,18 @@ CHARACTERISTICS = [
     ("Pulse for 10 uA after calibration", "wake", "pulse_mv", "mV", "extracted"),
     ("Active supply current", "wake", "idd_ma", "mA", "extracted"),
     ("Power-down supply current, clock running", "pd", "idd_ua", "uA", "extracted"),
+    ("Power-down current of the logic alone", "pd", "idd_logic_ua", "uA", "extracted"),
     ("Bias start-up to 5%", "startup", "start_ns", "ns", "extracted"),
     ("DAC current from in at code 0", "dac", "dac_sink_ua", "uA", "schematic"),
     ("DAC current into in at code 63", "dac", "dac_source_ua", "uA", "schematic"),
     ("DAC step", "dac", "dac_lsb_ua", "uA", "schematic"),
     ("Offset after calibration, 18 uA ambient", "ambient", "offset_mv", "mV", "extracted"),
     ("Wake-up, 18 uA ambient", "ambient", "wake_ns", "ns", "extracted"),
+    ("Recovery from a 100 uA, 20 ns pulse", "overload", "recover_ns", "ns", "extracted"),
+    ("Peak output swing, 100 uA pulse", "overload", "peak_mv", "mV", "extracted"),
+    ("Code kept through the 100 uA pulse (1 = kept)", "overload", "code_kept", "", "extracted"),
+    ("Offset after a search cut short by en", "reenable", "offset_mv", "mV", "extracted"),
+    ("Wake-up from the second enable edge", "reenable", "wake_ns", "ns", "extracted"),
     ("Model against transistors, integrated noise", "model", "noise_error_db", "dB", "model"),
     ("Residual offset, mean over bursts", "model", "offset_mean_mv", "mV", "model"),
     ("Residual offset, sigma over bursts", "model", "offset_sigma_mv", "mV", "model"),
@@ -177,10 +183,15 @@ def plot_wake(runs_spec, out, plt):
 def plot_offset(runs_spec, spec, out, plt):
     import numpy as np
 
-    path = runs_spec / "model" / "tt" / "bursts_mv.txt"
-    if not path.is_file():
-        raise DatasheetError(f"{path}: missing")
-    bursts = np.loadtxt(path, ndmin=1)
+    bins = np.linspace(-6, 6, 49)
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    for corner, colour in (("tt", "#9bb5f0"), ("ss_hot", "#f0b59b")):
+        path = runs_spec / "model" / corner / "offsets_mv.txt"
+        if not path.is_file():
+            raise DatasheetError(f"{path}: missing")
+        bursts = np.loadtxt(path, ndmin=1)
+        axes.hist(bursts, bins=bins, density=True, color=colour, alpha=0.7,
+                  label=f"model, {bursts.size} bursts at {corner}")
     samples = []
     for logs in runs(spec, "cal").values():
         for log in logs:
@@ -188,10 +199,6 @@ def plot_offset(runs_spec, spec, out, plt):
                 samples.append(spread.figures_of(log, ["offset_mv"])["offset_mv"])
             except spread.SpreadError as error:
                 raise DatasheetError(str(error)) from None
-    bins = np.linspace(-6, 6, 49)
-    figure, axes = plt.subplots(figsize=(6.4, 3.6))
-    axes.hist(bursts, bins=bins, density=True, color="#9bb5f0",
-              label=f"model, {bursts.size} bursts at tt")
     axes.hist(samples, bins=bins, density=True, histtype="step", color="#dd2222", linewidth=1.2,
               label=f"transistors, {len(samples)} cal samples at four corners")
     axes.set(xlabel="offset after calibration (mV)", ylabel="density (1/mV)")

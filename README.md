@@ -111,6 +111,7 @@ are driven through 1 kohm with 200 ps edges.
 | overload | the wake sequence, then a 100 uA photodiode pulse of 20 ns with 200 ps edges (ten times full scale) | `recover_ns` (end of the pulse to within 5 mV of the calibrated output for good), `code_before`, `code_after`, `code_kept`, `peak_mv` and `undershoot_mv` against the calibrated output, `offset_mv` |
 | reenable | `en` rises, falls during the search while `cal` is high, and rises again 200 ns later, then one 10 uA pulse | `offset_mv`, `offset_raw_mv`, `wake_ns` from the second rising edge, `pulse_mv`, `code`, `off_ns` |
 | core_ac | `signoff/rx_core.toml`: the drawn core alone, from the photodiode network to `out` with the post-amplifier as its load | `bw_mhz` |
+| model | `python3 -m model`: block simulations at the corner (operating points, block `.noise`, the DAC's currents and the comparator's offset over 12 fixed-seed mismatch draws), the fitted model of noise and offset, 5000 calibration bursts, and the transistors' `.noise` of the whole receiver to compare (`doc/model.rst`) | `noise_error_db`, the model's and the transistors' integrated noise, `offset_mean_mv`, `offset_sigma_mv`, `offset_within_pct`, `offset_3sigma_mv`, `comparator_sigma_mv`, `step_mv` |
 | logic | Icarus self-checking bench around a model of the receiver, and a reset test from unknown flops | `failures`, `reset_unknowns` |
 | flow | `flow/run.sh`: the stock OpenROAD flow on sky130hd to GDS, slack at the slow and fast libraries with a 5% derate, and the DRC of the routed block | `setup_slack_ns`, `hold_slack_ns`, `violations` |
 
@@ -151,7 +152,9 @@ and Python packages that are missing and runs `make test`, then prints `signoff/
 Two runs outside CI record the design beyond the locked corners. `make crossings` runs each
 block's shortest bench at ten crossings of process, supply, temperature and passives
 (`doc/crossings.rst`), and `make mismatch` runs the cal and ambient benches over 64 mismatch
-samples at tt (`doc/mismatch.rst`). Both take `JOBS=N` for the number of cores.
+samples at tt (`doc/mismatch.rst`). Both take `JOBS=N` for the number of cores. `make datasheet RUN_NAME="..."` runs the ac, noise, wake
+and model benches at the four corners and draws the plots and the characteristics table of
+`doc/datasheet.rst` from them and from the full run in `build/signoff/mazlit`.
 
 ## Sign-off
 
@@ -169,8 +172,9 @@ item that failed stands in `signoff/pending` with its reason.
 | `rtl/` | `rx_ctrl.sv`, the sequencer and SAR |
 | `synth/` | the Yosys script that maps `rx_ctrl` into the kit's standard cells, and the writer of its transistor-level netlist |
 | `bench/` | ngspice decks, the input network and the co-simulation wrapper of the logic |
+| `model/` | the Python model of offsets and noise, run as the model bench |
 | `signoff/` | the configurations of the receiver and of the drawn core, the locked limits and the pending list |
 | `crossings/`, `mismatch/` | the configurations of the two runs outside CI |
 | `flow/` | the OpenROAD flow script for `rx_ctrl` on sky130hd |
-| `tests/` | known-answer tests of the measurement fragments, with their decks in `tests/cases/` |
-| `doc/` | design notes, design failures, the review table, the layout notes and the records of the crossings and mismatch runs |
+| `tests/` | known-answer tests of the measurement fragments, the model and the scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet with its generator and plots, the model's notes, design notes, design failures, the review table, the layout notes and the records of the crossings and mismatch runs |
