@@ -129,37 +129,38 @@ def columns(path, count):
 
 
 # PLOTS
-def plot_transimpedance(runs_spec, out, plt):
+def plot_corners(runs_spec, plt, bench, data, scale, ylabel, limit=None):
+    """Both input networks at every corner, in place solid and shorted dashed, on log frequency."""
     figure, axes = plt.subplots(figsize=(6.4, 4))
     for corner in CORNERS:
-        frequency, (with_inductor, shorted) = columns(runs_spec / "ac" / corner / "zt_curve.txt", 2)
+        frequency, (with_inductor, shorted) = columns(runs_spec / bench / corner / data, 2)
         colour = CORNER_COLOURS[corner]
-        axes.semilogx(frequency, with_inductor, color=colour, label=f"{corner}, 160 nH")
-        axes.semilogx(frequency, shorted, color=colour, linestyle="--", linewidth=0.8,
-                      label=f"{corner}, shorted")
-    axes.axhline(66, color="#888888", linewidth=0.6)
+        axes.plot(frequency, with_inductor * scale, color=colour, label=f"{corner}, 160 nH")
+        axes.plot(frequency, shorted * scale, color=colour, linestyle="--", linewidth=0.8,
+                  label=f"{corner}, shorted")
+    axes.set_xscale("log")
+    if limit is not None:
+        axes.axhline(limit, color="#888888", linewidth=0.6)
     axes.axvline(250e6, color="#888888", linewidth=0.6)
-    axes.set(xlim=(1e6, 10e9), ylim=(40, 80), xlabel="frequency (Hz)",
-             ylabel="transimpedance (dBohm)")
+    axes.set(xlabel="frequency (Hz)", ylabel=ylabel)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=6, ncol=2)
+    return figure, axes
+
+
+def plot_transimpedance(runs_spec, out, plt):
+    figure, axes = plot_corners(runs_spec, plt, "ac", "zt_curve.txt", 1,
+                                "transimpedance (dBohm)", limit=66)
+    axes.set(xlim=(1e6, 10e9), ylim=(40, 80))
     figure.tight_layout()
     figure.savefig(out / "transimpedance.png", dpi=110)
     plt.close(figure)
 
 
 def plot_noise(runs_spec, out, plt):
-    figure, axes = plt.subplots(figsize=(6.4, 4))
-    for corner in CORNERS:
-        frequency, (with_inductor, shorted) = columns(runs_spec / "noise" / corner / "noise_density.txt", 2)
-        colour = CORNER_COLOURS[corner]
-        axes.loglog(frequency, with_inductor * 1e12, color=colour, label=f"{corner}, 160 nH")
-        axes.loglog(frequency, shorted * 1e12, color=colour, linestyle="--", linewidth=0.8,
-                    label=f"{corner}, shorted")
-    axes.axvline(250e6, color="#888888", linewidth=0.6)
-    axes.set(xlabel="frequency (Hz)", ylabel="input noise density (pA/rtHz)")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=6, ncol=2)
+    figure, axes = plot_corners(runs_spec, plt, "noise", "noise_density.txt", 1e12,
+                                "input noise density (pA/rtHz)")
+    axes.set_yscale("log")
     figure.tight_layout()
     figure.savefig(out / "noise_density.png", dpi=110)
     plt.close(figure)
