@@ -261,7 +261,8 @@ come from the model.
 
 In that run the bench took 34 to 43 s of CPU a corner (31 to 41 s user and about 2.5 s system),
 with two ngspice runs at a time and one thread each, and 20 to 27 s of wall time. An earlier run
-of the same decks at 83e4655 took up to 75 s of CPU a corner.
+of the same decks at 83e4655 took up to 75 s of CPU a corner. Since b32b19f the bench runs its
+decks one at a time, because signoff already runs the corners side by side on one core each.
 
 Fault
 -----
