@@ -60,6 +60,14 @@ class DatasheetError(Exception):
 
 
 # READING
+# A deck's run writes run.log and a command bench's run command.log.
+def run_log(folder):
+    logs = [folder / name for name in ("run.log", "command.log") if (folder / name).is_file()]
+    if len(logs) != 1:
+        raise DatasheetError(f"{folder}: expected one of run.log and command.log, found {len(logs)}")
+    return logs[0]
+
+
 def runs(spec, bench):
     """Run logs of one bench by corner, with every sample and sweep point of that corner."""
     folder = Path(spec) / bench
@@ -67,7 +75,7 @@ def runs(spec, bench):
     for path in sorted(folder.glob("*")) if folder.is_dir() else []:
         match = RUN_FOLDER.match(path.name)
         if match:
-            found.setdefault(match["corner"], []).append(path / "run.log")
+            found.setdefault(match["corner"], []).append(run_log(path))
     if not found:
         raise DatasheetError(f"{bench}: no runs under {folder}")
     return found

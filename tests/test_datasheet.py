@@ -45,6 +45,11 @@ def test_one_corner_has_no_typical():
     assert (least, greatest, corners) == (0.097, 0.097, ["ff_hot"])
 
 
+def test_command_bench_log():
+    least, typical, greatest, corners = datasheet.characteristic(SPEC, "model", "offset_3sigma_mv")
+    assert (least, typical, greatest, corners) == (4.5, 4.5, 4.5, ["tt"])
+
+
 def test_table_row():
     text = datasheet.table(SPEC, "the test run", [("Zt", "ac", "zt_dbohm", "dBohm", "extracted")])
     assert "Figures from the test run." in text
@@ -61,10 +66,13 @@ def test_wrdata_columns():
 
 
 # MISSING OR GARBLED INPUT
-@pytest.mark.parametrize("bench", ["missing", "garbled", "twice", "absent"])
-def test_bad_runs_fail(bench):
+@pytest.mark.parametrize("bench, figure", [("missing", "zt_dbohm"), ("garbled", "zt_dbohm"),
+                                           ("twice", "zt_dbohm"), ("absent", "zt_dbohm"),
+                                           ("both", "offset_3sigma_mv"),
+                                           ("neither", "offset_3sigma_mv")])
+def test_bad_runs_fail(bench, figure):
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.characteristic(SPEC, bench, "zt_dbohm")
+        datasheet.characteristic(SPEC, bench, figure)
 
 
 def test_wrdata_wrong_columns_fail():
