@@ -189,8 +189,8 @@ only 1.9 deg above the 45 deg row, against 54.9 deg at the same crossing on the 
 main-loop margin has fallen by 5 to 9 deg, and every dummy-loop margin by 7 to 9 deg (57.6 deg
 worst, from 66.1). Four of the twenty main-loop figures are now under 50 deg: ss_cold_hv at
 both temperatures (47.1 and 46.9 deg), ff_hot_rchigh at -20 C (48.6 deg) and fs_hot_hv at
--20 C (48.8 deg). All four are at 1.9 V, and ss_cold itself, at 1.7 V, keeps 53.5 deg. This
-stands open.
+-20 C (48.8 deg). All four are at 1.9 V, and ss_cold itself, at 1.7 V, keeps 53.5 deg. No row
+is missed, and the thinner margin has not been mended.
 
 The bandwidth at ss_cold fell from 287 to 279 MHz, which leaves 29 MHz over the row. At the
 other crossings it moved by up to 12% either way. fs_cold_lv (351 to 320 MHz) and ff_hot_rchigh

@@ -39,8 +39,9 @@ yet, the last column says so, and the item stands in ``signoff/pending``.
      - serious
      - clock gated by ``en`` inside ``rx_ctrl``; ``en`` low and ``rst_n`` reset it
        asynchronously
-     - pd bench with the clock running into the logic. The logic's own leakage is not simulated
-       at transistor level yet, although the flow now gives a netlist, and stands open.
+     - pd bench with the clock running into ``rx_ctrl`` as the kit's standard cells at
+       transistor level, row powerdown_current (0.110 uA at ff_hot, 0.013 uA of it in the
+       logic, full run of b11bae0)
    * - 4
      - A 10 us supply ramp timed from its start cannot meet 1000 ns, whatever the circuit does.
      - serious as written
@@ -71,7 +72,7 @@ yet, the last column says so, and the item stands in ``signoff/pending``.
      - With a post-amplifier gain near 1, its noise refers to 22 to 26 nA rms at the input.
      - minor
      - 25 nA carried in the noise budget and in the model
-     - noise bench at ss_hot, row noise. The model row is not built yet.
+     - noise bench at ss_hot, row noise; model bench at every corner, row model_noise
    * - 10
      - The inductor network gives the TIA loop a second unity crossing near 1 GHz with 45 to 55
        deg, hidden by a margin taken at the first crossing alone.
@@ -85,8 +86,8 @@ yet, the last column says so, and the item stands in ``signoff/pending``.
      - serious
      - ``clk`` is gated by ``en`` at the input of ``rx_ctrl`` with an AND whose internal nodes
        stay still while ``en`` is low
-     - pd bench now runs with the 50 MHz clock toggling into the logic; the gate's and flops'
-       transistor-level current is not simulated yet and stands open
+     - pd bench with the 50 MHz clock toggling into the synthesised gate and flops at transistor
+       level, row powerdown_current
    * - 11
      - Light in power-down. With ``on`` low, ``in`` had no DC path, so 18 uA of photocurrent drove
        it to 9.5 to 20 V, above the rating of the input gate, and every wake-up started far from

@@ -153,8 +153,8 @@ code 0 with 18 uA at ss_cold, and such a part would leave part of the light unca
 Before the 8% raise of the DAC unit, the same run on commit d68d8f4 (2026-12-21, schematic)
 gave code 4.53 +- 2.08 from 1 to 9, with four samples at code 1 and about 3% of parts at code 0
 from the normal fit. The mean code now sits 3.3 sigma above code 0, against 2.2 sigma. That
-run was on the schematic, so the change is not due to the raise alone. The remaining 0.1% is
-not covered by a row and stands open.
+run was on the schematic, so the change is not due to the raise alone. No row covers the
+remaining 0.1%, and no design change has been made for it.
 
 Not run
 -------

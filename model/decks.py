@@ -91,6 +91,13 @@ def device(instance: str, kind: str) -> str:
     return f"m.{instance}.msky130_fd_pr__{kind}"
 
 
+# The receiver behind the input network, with the inductor in place and shorted, as in the noise bench
+RECEIVERS = ("ipd 0 anode dc 0 ac 1\nxfe anode in frontend\n"
+             "xrx vdd 0 in outp outn on cal fast strobe d5 d4 d3 d2 d1 d0 dec rx\n"
+             "ipds 0 anodes dc 0 ac 1\nxfes anodes ins frontend_short\n"
+             "xrxs vdd 0 ins outps outns on cal fast strobe d5 d4 d3 d2 d1 d0 decs rx\n")
+
+
 def operating_point(setup: Setup) -> Path:
     bench = controls(CODE)
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
@@ -112,11 +119,7 @@ def operating_point(setup: Setup) -> Path:
                 "wrdata transfer.txt zpd zpd_short"]
     text = ("Operating point and transfer of the receiver for the noise and offset model\n"
             + receiver_includes(setup) + schematic_core(setup) + bench
-            + "ipd 0 anode dc 0 ac 1\nxfe anode in frontend\n"
-            + "xrx vdd 0 in outp outn on cal fast strobe d5 d4 d3 d2 d1 d0 dec rx\n"
-            + "ical 0 in dc 0\n"
-            + "ipds 0 anodes dc 0 ac 1\nxfes anodes ins frontend_short\n"
-            + "xrxs vdd 0 ins outps outns on cal fast strobe d5 d4 d3 d2 d1 d0 decs rx\n"
+            + RECEIVERS + "ical 0 in dc 0\n"
             + "ipdm 0 anodem dc 0\nxfem anodem inm frontend\n"
             + "xrxm vdd 0 inm outpm outnm on cal fast strobe d5 d4 d3 d2 d1 d0 decm fbmm fbmm fbdm fbdm"
             + " rx_open_schematic\n"
@@ -213,10 +216,7 @@ def receiver_noise(setup: Setup) -> Path:
                'echo "transistor_noise_short_na = $&total"']
     text = ("Input-referred noise of the whole receiver, inductor in place and shorted\n"
             + receiver_includes(setup) + controls(CODE)
-            + "ipd 0 anode dc 0 ac 1\nxfe anode in frontend\n"
-            + "xrx vdd 0 in outp outn on cal fast strobe d5 d4 d3 d2 d1 d0 dec rx\n"
-            + "ipds 0 anodes dc 0 ac 1\nxfes anodes ins frontend_short\n"
-            + "xrxs vdd 0 ins outps outns on cal fast strobe d5 d4 d3 d2 d1 d0 decs rx\n"
+            + RECEIVERS
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
     return write(setup, "receiver_noise", text)
 

@@ -256,30 +256,19 @@ def test_overshoot_missing_input_fails(tmp_path):
 # SEQUENCE, OFFSETS AND SETTLING
 # en at 100.1 ns, fast falls at 1200.1 ns, code 44, -20 mV raw, 2 mV calibrated, last entry into
 # the 5 mV band at 1610 ns and a 40 mV pulse.
-def test_wake_known(tmp_path):
-    figures, errors = simulate("wake_one.sp", tmp_path)
+@pytest.mark.parametrize("deck, expected", [
+    ("wake_one.sp", {"tenable_ns": 100.1, "tready_ns": 1500.1, "tfast_ns": 1200.1, "twin_ns": 1700.1,
+                     "wake_ns": 1509.9}),
+    ("wake_two.sp", {"tenable_ns": 900.1, "tready_ns": 1600.1, "tfast_ns": 1300.1, "wake_ns": 809.9}),
+])
+def test_wake_known(tmp_path, deck, expected):
+    figures, errors = simulate(deck, tmp_path)
     assert not errors
-    assert figures["tenable_ns"] == pytest.approx(100.1, abs=0.01)
-    assert figures["tready_ns"] == pytest.approx(1500.1, abs=0.01)
-    assert figures["tfast_ns"] == pytest.approx(1200.1, abs=0.01)
-    assert figures["twin_ns"] == pytest.approx(1700.1, abs=0.01)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=0.1 if name == "wake_ns" else 0.01), name
     assert figures["code"] == 44
     assert figures["raw_mv"] == pytest.approx(-20, abs=0.01)
     assert figures["cal_mv"] == pytest.approx(2, abs=0.01)
-    assert figures["wake_ns"] == pytest.approx(1509.9, abs=0.1)
-    assert figures["pulse_mv"] == pytest.approx(40, abs=0.01)
-
-
-def test_second_wake_is_measured(tmp_path):
-    figures, errors = simulate("wake_two.sp", tmp_path)
-    assert not errors
-    assert figures["tenable_ns"] == pytest.approx(900.1, abs=0.01)
-    assert figures["tready_ns"] == pytest.approx(1600.1, abs=0.01)
-    assert figures["tfast_ns"] == pytest.approx(1300.1, abs=0.01)
-    assert figures["code"] == 44
-    assert figures["raw_mv"] == pytest.approx(-20, abs=0.01)
-    assert figures["cal_mv"] == pytest.approx(2, abs=0.01)
-    assert figures["wake_ns"] == pytest.approx(809.9, abs=0.1)
     assert figures["pulse_mv"] == pytest.approx(40, abs=0.01)
 
 
