@@ -26,15 +26,18 @@ Receivers", Chapter 4.4.2). Every bench that sees the input also runs with the i
 
 ## Results
 
-Every figure below comes from the full `signoff run` of commit 293b2b3 on 2026-12-22, made by
-`.ci/run` in a fresh clone with an empty HOME (SIGNOFF OPEN for `signoff/mazlit.toml`, SIGNOFF
-PASS for `signoff/rx_core.toml`, exit 0, 419 s on 8 cores). The corners are the four locked
-ones (tt 1.8 V 27 C, ss_cold 1.7 V -20 C, ss_hot 1.7 V 85 C, ff_hot 1.9 V 85 C, with the kit's
-resistor and capacitor corners). The last column says which netlist made the figure. "Extracted
-core" means that the run simulated the extracted `rx_core` from the drawn layout with every
-other block as its schematic. signoff prints these rows as "met on the schematic" because the
-other blocks of the same netlist are schematic, while the run's `cells.spice` holds the
-extracted core. Every binding row is met, and the open items are listed in `signoff/pending`.
+The datasheet for integrators is [doc/datasheet.rst](doc/datasheet.rst). It holds the pins, operating conditions,
+wake-up sequence, the electrical characteristics over the four corners and the main curves.
+
+Every figure below comes from the full `signoff run` of commit b11bae0 on 2026-12-22, made by
+`.ci/run` in a fresh clone with an empty HOME. `signoff/mazlit.toml` and `signoff/rx_core.toml`
+were both SIGNOFF PASS, and `make test` took 754 s on 8 cores with exit 0. The corners are the
+four locked ones (tt 1.8 V 27 C, ss_cold 1.7 V -20 C, ss_hot 1.7 V 85 C, ff_hot 1.9 V 85 C,
+with the kit's resistor and capacitor corners). The last column says which netlist made the
+figure. "Extracted core" means that the run simulated the extracted `rx_core` from the drawn
+layout with every other block as its schematic. signoff prints these rows as "met on the
+schematic" because the other blocks of the same netlist are schematic, while the run's
+`cells.spice` holds the extracted core. Every row is met, and `signoff/pending` is empty.
 
 | row | limit | worst | where | range over corners | netlist |
 |---|---|---|---|---|---|
@@ -44,18 +47,24 @@ extracted core. Every binding row is met, and the open items are listed in `sign
 | offset after calibration, 16 mismatch samples a corner | within 6 mV | -3.42 mV | ff_hot sample 4 | -3.42 to 2.28 | extracted core |
 | wake-up to within 5 mV | at most 2000 ns | 1490 ns | ss_hot | 1451 to 1490 | extracted core |
 | active supply current | at most 4.5 mA | 2.57 mA | tt | | extracted core |
-| power-down supply current, clock running | at most 3 uA | 0.097 uA | ff_hot | | extracted core |
+| power-down supply current, clock running, logic as standard cells | at most 3 uA | 0.110 uA | ff_hot | | extracted core, logic in cells |
 | pulse for 10 uA after calibration, typical | at least 20 mV | 42.6 mV | tt | | extracted core |
 | pulse for 10 uA after calibration | at least 20 mV | 37.0 mV | ff_hot | 37.0 to 51.5 | extracted core |
 | main TIA phase margin, -20 and 85 C | at least 45 deg | 50.9 deg | tt, -20 C | 50.9 to 59.0 | extracted core |
 | dummy TIA phase margin, -20 and 85 C | at least 45 deg | 60.6 deg | ff_hot, -20 C | 60.6 to 66.4 | extracted core |
 | bias start-up to 5% | at most 1000 ns | 340 ns | ss_hot | 222 to 340 | extracted core |
+| model against transistors, integrated noise | at most 1.5 dB | 0.113 dB | ss_hot | 0.043 to 0.113 | model and extracted core |
 | DAC current from `in` at code 0 | at least 20 uA | 22.8 uA | ss_cold | 22.8 to 39.5 | schematic (bias and DAC) |
 | DAC current into `in` at code 63 | at least 19.4 uA | 22.0 uA | ss_cold | 22.0 to 38.0 | schematic (bias and DAC) |
 | smallest DAC step | at least 0.1 uA | 0.704 uA | ss_cold | 0.704 to 1.197 | schematic (bias and DAC) |
 | offset with 18 uA of ambient light | within 6 mV | -2.03 mV | tt | -2.03 to 0.23 | extracted core |
 | wake-up with 18 uA of ambient light | at most 2000 ns | 1490 ns | ss_hot | 1446 to 1490 | extracted core |
 | pulse on 18 uA of ambient light | at least 20 mV | 37.1 mV | ff_hot | 37.1 to 51.5 | extracted core |
+| recovery from a 100 uA, 20 ns pulse | at most 30 ns | 17.2 ns | ss_cold | 9.1 to 17.2 | extracted core |
+| code kept through the 100 uA pulse | kept | kept | | every corner | extracted core |
+| offset after a search cut short by `en` | within 6 mV | 1.73 mV | ss_cold | -1.21 to 1.73 | extracted core |
+| wake-up from the second rising edge of `en` | at most 2000 ns | 1480 ns | ss_hot | 1441 to 1480 | extracted core |
+| model offset after calibration, mean + 3 sigma over 5000 bursts | at most 6 mV | 5.21 mV | ss_hot | 3.86 to 5.21 | model |
 | core bandwidth to `out` (`signoff/rx_core.toml`) | at least 250 MHz | 286 MHz | ss_hot | 286 to 638 (tt, ss_hot, ff_hot) | extracted core |
 | logic bench failures | 0 | 0 | RTL | | RTL in Icarus |
 | outputs unknown after reset | 0 | 0 | RTL | | RTL in Icarus |
@@ -66,17 +75,20 @@ extracted core. Every binding row is met, and the open items are listed in `sign
 | overshoot for a 10 uA pulse (stretch) | at most 10% | 5.7% | ff_hot | 4.0 to 5.7 | extracted core |
 
 The drawn core is DRC clean in the kit's KLayout deck and in Magic's full rules and matches its
-schematic in LVS (24 devices, 13 ports), with 770 fF of extracted wiring over all its nets. The
-two planted faults are caught: `dac_short_bit5` by the dac_monotonic row (-1.89 uA at ff_hot)
-and `layout_out_beside_in` by the bandwidth row (240 MHz at ss_cold). The model row is not
-measured yet and stands in `signoff/pending`, with the model itself, the remaining circuit
-fault, the datasheet and the known-answer tests of the decks' inline measurements.
+schematic in LVS (24 devices, 13 ports). The four planted faults are caught in the same run:
 
-Since that run, the pd bench holds `rx_ctrl` as transistors in the kit's standard cells, and
-its power-down row above still has the logic in Icarus. With the cells, `signoff sim` of commit
-fc9730d gave 0.110 uA at ff_hot, of which the logic draws 0.013 uA (extracted core,
-`doc/design_notes.rst`). The logic fault `logic_ready_early` gave 472 failures in the logic
-bench (`signoff sim` of the logic bench on a patched copy of fc9730d).
+| fault | slip | caught by |
+|---|---|---|
+| `dac_short_bit5` | bit 5 of the DAC drawn with 16 units | dac_monotonic, -1.89 uA at ff_hot |
+| `comparator_pair_minimum` | preamp input pair at minimum size | model_offset, 258 mV at ss_hot (fails at all four corners) |
+| `layout_out_beside_in` | `out` routed beside `in` in the drawn core | bandwidth, 240 MHz at ss_cold |
+| `logic_ready_early` | `ready` raised with the last strobe, one cycle early | logic_bench, 472 failures |
+
+The release run, `signoff run signoff/mazlit.toml --release` in a fresh clone of commit
+cdb9eca (2026-12-22), gave SIGNOFF PASS with nothing open: lock 2 of 2, spec 29 of 29 and
+faults 4 of 4. Its figures are those of the table above to the printed digits. The commits
+after it change the README, the review notes, one test and the way the model bench assembles
+its decks, whose figures at tt stayed the same.
 
 ## Layout
 
