@@ -1,6 +1,5 @@
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +7,6 @@ import numpy as np
 from . import bursts, dac, decks, fit, netlist, network, noise, offset, spice
 from .spice import SimulationError
 
-WORKERS = 1    # signoff runs the corners side by side, one core each
 LIMIT = 6e-3    # V, offset after calibration either side of zero
 
 
@@ -28,10 +26,9 @@ def environment() -> decks.Setup:
                        cells=Path(os.environ["SIGNOFF_NETLIST"]), vdd=float(os.environ["SIGNOFF_VDD"]))
 
 
-def in_parallel(decks_to_run: dict) -> dict:
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {name: pool.submit(spice.run, deck) for name, deck in decks_to_run.items()}
-        return {name: future.result() for name, future in futures.items()}
+# One deck at a time, because signoff already runs the corners side by side on one core each.
+def run_all(decks_to_run: dict) -> dict:
+    return {name: spice.run(deck) for name, deck in decks_to_run.items()}
 
 
 def draws(output: str, prefix: str, copies: int, source: str) -> np.ndarray:
@@ -67,14 +64,14 @@ def main() -> int:
     names = list(decks.OP_NODES) + ["zt_diff", "zt_out"]
     names += [f"{device}_{quantity}" for device in decks.SCHEMATIC_DEVICES
               for quantity in ("gm", "gmbs", "gds", "id")]
-    first = in_parallel({"op": decks.operating_point(setup), "receiver": decks.receiver_noise(setup)})
+    first = run_all({"op": decks.operating_point(setup), "receiver": decks.receiver_noise(setup)})
     op = spice.figures(first["op"], names, "operating_point")
     transistor = spice.figures(first["receiver"], ["transistor_noise_na", "transistor_noise_short_na"],
                                "receiver_noise")
 
     # BLOCKS AND DRAWS
     common_mode = (op["v_outp"] + op["v_outn"]) / 2
-    second = in_parallel({
+    second = run_all({
         "blocks": decks.blocks(setup, op),
         "comparator": decks.comparator(setup, common_mode),
         "offsets": decks.offsets(setup),
