@@ -83,18 +83,15 @@ mismatch: all
 	$(PYTHON) bench/spread.py $(BUILD)/mismatch/spec cal ambient
 
 # DATASHEET
-# Plots and the characteristics table of doc/datasheet.rst, from fresh runs of the ac, noise, wake
-# and model benches and from a full signoff run in SIGNOFF_RUN, which RUN_NAME names for the table
-# (for example RUN_NAME="the full run of commit abc1234"). Not part of CI.
+# Plots and the characteristics table of doc/datasheet.rst, read from a full signoff run in
+# SIGNOFF_RUN, whose ac, noise, wake and model benches write the curves. RUN_NAME names that run
+# in the table (for example RUN_NAME="the full run of commit abc1234"). Not part of CI.
 SIGNOFF_RUN ?= $(BUILD)/signoff/mazlit
-DATASHEET_CORNERS = tt,ss_cold,ss_hot,ff_hot
-datasheet: all
+datasheet:
 	@test -n "$(RUN_NAME)" || { echo "datasheet: set RUN_NAME to the full run in $(SIGNOFF_RUN)"; exit 1; }
 	PIP_NO_CACHE_DIR=1 PIP_ROOT_USER_ACTION=ignore PIP_BREAK_SYSTEM_PACKAGES=1 \
 	  $(PYTHON) -m pip install --quiet numpy matplotlib
-	$(SIGNOFF) sim signoff/mazlit.toml ac noise wake model --corner $(DATASHEET_CORNERS) -j $(JOBS) \
-	  --out $(BUILD)/datasheet
-	$(PYTHON) doc/datasheet.py $(BUILD)/datasheet/spec $(SIGNOFF_RUN)/spec "$(RUN_NAME)" doc/datasheet
+	$(PYTHON) doc/datasheet.py $(SIGNOFF_RUN)/spec "$(RUN_NAME)" doc/datasheet
 
 clean:
 	rm -rf $(BUILD)

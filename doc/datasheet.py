@@ -81,16 +81,22 @@ def runs(spec, bench):
     return found
 
 
-def characteristic(spec, bench, figure):
-    """Least, typical and greatest value over the corners, with the corners that ran.
-
-    Typical is the tt run, or the mean at tt where tt has samples or sweep points."""
+def corner_values(spec, bench, figure):
+    """One figure of every run of a bench, by corner."""
     values = {}
     for corner, logs in runs(spec, bench).items():
         try:
             values[corner] = [spread.figures_of(log, [figure])[figure] for log in logs]
         except spread.SpreadError as error:
             raise DatasheetError(str(error)) from None
+    return values
+
+
+def characteristic(spec, bench, figure):
+    """Least, typical and greatest value over the corners, with the corners that ran.
+
+    Typical is the tt run, or the mean at tt where tt has samples or sweep points."""
+    values = corner_values(spec, bench, figure)
     every = [value for corner_values in values.values() for value in corner_values]
     typical = statistics.fmean(values["tt"]) if "tt" in values else None
     ordered = [corner for corner in CORNERS if corner in values]
@@ -137,11 +143,11 @@ def columns(path, count):
 
 
 # PLOTS
-def plot_corners(runs_spec, plt, bench, data, scale, ylabel, limit=None):
+def plot_corners(spec, plt, bench, data, scale, ylabel, limit=None):
     """Both input networks at every corner, in place solid and shorted dashed, on log frequency."""
     figure, axes = plt.subplots(figsize=(6.4, 4))
     for corner in CORNERS:
-        frequency, (with_inductor, shorted) = columns(runs_spec / bench / corner / data, 2)
+        frequency, (with_inductor, shorted) = columns(spec / bench / corner / data, 2)
         colour = CORNER_COLOURS[corner]
         axes.plot(frequency, with_inductor * scale, color=colour, label=f"{corner}, 160 nH")
         axes.plot(frequency, shorted * scale, color=colour, linestyle="--", linewidth=0.8,
@@ -156,8 +162,8 @@ def plot_corners(runs_spec, plt, bench, data, scale, ylabel, limit=None):
     return figure, axes
 
 
-def plot_transimpedance(runs_spec, out, plt):
-    figure, axes = plot_corners(runs_spec, plt, "ac", "zt_curve.txt", 1,
+def plot_transimpedance(spec, out, plt):
+    figure, axes = plot_corners(spec, plt, "ac", "zt_curve.txt", 1,
                                 "transimpedance (dBohm)", limit=66)
     axes.set(xlim=(1e6, 10e9), ylim=(40, 80))
     figure.tight_layout()
@@ -165,8 +171,8 @@ def plot_transimpedance(runs_spec, out, plt):
     plt.close(figure)
 
 
-def plot_noise(runs_spec, out, plt):
-    figure, axes = plot_corners(runs_spec, plt, "noise", "noise_density.txt", 1e12,
+def plot_noise(spec, out, plt):
+    figure, axes = plot_corners(spec, plt, "noise", "noise_density.txt", 1e12,
                                 "input noise density (pA/rtHz)")
     axes.set_yscale("log")
     figure.tight_layout()
@@ -174,8 +180,8 @@ def plot_noise(runs_spec, out, plt):
     plt.close(figure)
 
 
-def plot_wake(runs_spec, out, plt):
-    time, (difference, code) = columns(runs_spec / "wake" / "tt" / "wake_wave.txt", 2)
+def plot_wake(spec, out, plt):
+    time, (difference, code) = columns(spec / "wake" / "tt" / "wake_wave.txt", 2)
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
     axes.plot(time * 1e6, difference * 1e3, color="#2255ee", linewidth=0.8)
     axes.set(xlabel="time (us)", ylabel="outp - outn (mV)", ylim=(-60, 60))
@@ -189,25 +195,19 @@ def plot_wake(runs_spec, out, plt):
     plt.close(figure)
 
 
-def plot_offset(runs_spec, spec, out, plt):
+def plot_offset(spec, out, plt):
     import numpy as np
 
     bins = np.linspace(-6, 6, 49)
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
     for corner, colour in (("tt", "#9bb5f0"), ("ss_hot", "#f0b59b")):
-        path = runs_spec / "model" / corner / "offsets_mv.txt"
+        path = spec / "model" / corner / "offsets_mv.txt"
         if not path.is_file():
             raise DatasheetError(f"{path}: missing")
         bursts = np.loadtxt(path, ndmin=1)
         axes.hist(bursts, bins=bins, density=True, color=colour, alpha=0.7,
                   label=f"model, {bursts.size} bursts at {corner}")
-    samples = []
-    for logs in runs(spec, "cal").values():
-        for log in logs:
-            try:
-                samples.append(spread.figures_of(log, ["offset_mv"])["offset_mv"])
-            except spread.SpreadError as error:
-                raise DatasheetError(str(error)) from None
+    samples = [value for values in corner_values(spec, "cal", "offset_mv").values() for value in values]
     axes.hist(samples, bins=bins, density=True, histtype="step", color="#dd2222", linewidth=1.2,
               label=f"transistors, {len(samples)} cal samples at four corners")
     axes.set(xlabel="offset after calibration (mV)", ylabel="density (1/mV)")
@@ -219,7 +219,6 @@ def plot_offset(runs_spec, spec, out, plt):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet plots and characteristics table")
-    parser.add_argument("runs", type=Path, help="spec folder of the signoff sim runs made for the plots")
     parser.add_argument("spec", type=Path, help="spec folder of the full signoff run")
     parser.add_argument("run_name", help="the full run, as the table names it")
     parser.add_argument("out", type=Path)
@@ -237,10 +236,10 @@ def main(argv=None):
 
     arguments.out.mkdir(parents=True, exist_ok=True)
     try:
-        plot_transimpedance(arguments.runs, arguments.out, plt)
-        plot_noise(arguments.runs, arguments.out, plt)
-        plot_wake(arguments.runs, arguments.out, plt)
-        plot_offset(arguments.runs, arguments.spec, arguments.out, plt)
+        plot_transimpedance(arguments.spec, arguments.out, plt)
+        plot_noise(arguments.spec, arguments.out, plt)
+        plot_wake(arguments.spec, arguments.out, plt)
+        plot_offset(arguments.spec, arguments.out, plt)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -165,9 +165,10 @@ and Python packages that are missing and runs `make test`, then prints `signoff/
 Two runs outside CI record the design beyond the locked corners. `make crossings` runs each
 block's shortest bench at ten crossings of process, supply, temperature and passives
 (`doc/crossings.rst`), and `make mismatch` runs the cal and ambient benches over 64 mismatch
-samples at tt (`doc/mismatch.rst`). Both take `JOBS=N` for the number of cores. `make datasheet RUN_NAME="..."` runs the ac, noise, wake
-and model benches at the four corners and draws the plots and the characteristics table of
-`doc/datasheet.rst` from them and from the full run in `build/signoff/mazlit`.
+samples at tt (`doc/mismatch.rst`). Both take `JOBS=N` for the number of cores.
+`make datasheet RUN_NAME="..."` draws the plots and the characteristics table of
+`doc/datasheet.rst` from the full run in `build/signoff/mazlit`, whose ac, noise, wake and model
+benches write the curves.
 
 ## Sign-off
 
