@@ -87,8 +87,9 @@ schematic in LVS (24 devices, 13 ports). The four planted faults are caught in t
 The release run, `signoff run signoff/mazlit.toml --release` in a fresh clone of commit
 cdb9eca (2026-12-22), gave SIGNOFF PASS with nothing open: lock 2 of 2, spec 29 of 29 and
 faults 4 of 4. Its figures are those of the table above to the printed digits. The commits
-after it change the README, the review notes, one test and the way the model bench assembles
-its decks. A last `.ci/run` in a fresh clone of commit 02af022 with an empty HOME gave SIGNOFF
+after it change the README, the review notes and tests, the way the model bench assembles and
+runs its decks, and the datasheet generator, which now reads the curves from the full run
+instead of simulating them again. A `.ci/run` in a fresh clone of commit 02af022 with an empty HOME gave SIGNOFF
 PASS for both configurations and the same figures as the table (`make test` 1075 s, exit 0).
 
 ## Layout
