@@ -13,6 +13,7 @@ vlow slow 0 0
 ron son on 1k
 rcal scal cal 1k
 rfast sfast fast 1k
+rlo slow lo 1k
 rstrobe sstrobe strobe 1k
 rd5 shigh d5 1k
 rd4 slow d4 1k
@@ -24,12 +25,12 @@ rd0 slow d0 1k
 * RECEIVER WITH INDUCTOR
 ipd 0 anode dc 0 ac 1
 xfe anode in frontend
-xrx vdd 0 in outp outn on cal fast strobe d5 d4 d3 d2 d1 d0 dec rx
+xrx vdd 0 in outp outn on cal fast lo strobe d5 d4 d3 d2 d1 d0 dec rx
 
 * RECEIVER WITH INDUCTOR SHORTED
 ipds 0 anodes dc 0 ac 1
 xfes anodes ins frontend_short
-xrxs vdd 0 ins outps outns on cal fast strobe d5 d4 d3 d2 d1 d0 decs rx
+xrxs vdd 0 ins outps outns on cal fast lo strobe d5 d4 d3 d2 d1 d0 decs rx
 
 .control
 set num_threads=1

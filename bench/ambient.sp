@@ -7,6 +7,7 @@ Wake-up, calibration and one 10 uA pulse with 18 uA of DC photocurrent from powe
 
 * ENABLE AND LIGHT
 ven en_drive 0 pwl(0 0 {tenable} 0 {tenable+200p} {vdd})
+vgain gain_drive 0 0
 * The ambient current rises 200 ps after time zero, so the operating point is taken dark.
 ipd 0 anode pwl(0 0 200p {iambient} {tpulse} {iambient} {tpulse+200p} {iambient+10u}
 + {tpulse+20n} {iambient+10u} {tpulse+20.2n} {iambient})

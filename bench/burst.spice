@@ -1,5 +1,5 @@
 * RECEIVER WITH ITS CALIBRATION LOGIC
-* The deck drives en_drive and places the photodiode source into anode.
+* The deck drives en_drive and gain_drive and places the photodiode source into anode.
 vsupply vdd 0 {vdd}
 
 * CLOCK, RESET AND ENABLE LOAD
@@ -12,7 +12,9 @@ rrst rst_drive rst_n 1k
 crst rst_n 0 5f
 ren en_drive en 1k
 cen en 0 5f
+rgain gain_drive gain_lo 1k
+cgain gain_lo 0 5f
 
-xctrl clk rst_n en dec on cal fast strobe d5 d4 d3 d2 d1 d0 ready ctrl
-xrx vdd 0 in outp outn on cal fast strobe d5 d4 d3 d2 d1 d0 dec rx
+xctrl clk rst_n en gain_lo dec on cal fast lo strobe d5 d4 d3 d2 d1 d0 ready ctrl
+xrx vdd 0 in outp outn on cal fast lo strobe d5 d4 d3 d2 d1 d0 dec rx
 xfront anode in frontend

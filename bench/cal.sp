@@ -7,6 +7,7 @@ Offset of the whole receiver before and after its calibration, no light
 
 * ENABLE AND DARK
 ven en_drive 0 pwl(0 0 {tenable} 0 {tenable+200p} {vdd})
+vgain gain_drive 0 0
 ipd 0 anode 0
 
 .control

@@ -13,6 +13,7 @@ vlow slow 0 0
 ron son on 1k
 rcal slow cal 1k
 rfast slow fast 1k
+rlo slow lo 1k
 rd5 shigh d5 1k
 rd4 slow d4 1k
 rd3 slow d3 1k
@@ -24,10 +25,10 @@ rd0 slow d0 1k
 * The feedback loops close on the top-level wires fbm-rfm and fbd-rfd, as in rx.
 ipd 0 anode dc 0 ac 1
 xfe anode in frontend
-xcore vdd 0 in out ref ngate pgate cgate fast fb fb fbdummy fbdummy rx_core
+xcore vdd 0 in out ref ngate pgate cgate fast lo fb fb fbdummy fbdummy rx_core
 xfilt vdd 0 on nbias pbias vcas ngate pgate cgate corefilter
 xbias vdd 0 on nbias pbias vcas bias
-xdac vdd 0 in pbias nbias on cal d5 d4 d3 d2 d1 d0 dac
+xdac vdd 0 in pbias nbias on cal lo d5 d4 d3 d2 d1 d0 dac
 xpost vdd 0 out ref outp outn nbias on postamp
 
 .control

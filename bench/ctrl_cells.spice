@@ -1,11 +1,11 @@
-.subckt ctrl clk rst_n en dec on cal fast strobe d5 d4 d3 d2 d1 d0 ready
+.subckt ctrl clk rst_n en gain_lo dec on cal fast lo strobe d5 d4 d3 d2 d1 d0 ready
 
 * LOGIC SUPPLY
 * The logic has a source of its own at vdd, so the deck can read its share of the current.
 vlogic vlogic 0 {vdd}
 
 * RX_CTRL IN STANDARD CELLS
-xcells vlogic 0 clk rst_n en dec on cal fast strobe d5 d4 d3 d2 d1 d0 ready rx_ctrl
+xcells vlogic 0 clk rst_n en gain_lo dec on cal fast lo strobe d5 d4 d3 d2 d1 d0 ready rx_ctrl
 
 .ends ctrl
 

@@ -8,6 +8,7 @@ DAC transfer with the bias block, output held at the TIA input level, codes 0 to
 vsup vdd 0 {vdd}
 von on 0 {vdd}
 vcal cal 0 0
+vlo lo 0 0
 vcode code 0 0
 bd0 d0 0 v={vdd} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
 bd1 d1 0 v={vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
@@ -19,7 +20,7 @@ bd5 d5 0 v={vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64
 * BLOCKS
 * out is held at the TIA input level, 0.55 to 0.67 V over the corners
 xbias vdd 0 on nbias pbias vcas bias
-xdac vdd 0 out pbias nbias on cal d5 d4 d3 d2 d1 d0 dac
+xdac vdd 0 out pbias nbias on cal lo d5 d4 d3 d2 d1 d0 dac
 vout out 0 {vin}
 
 .control

@@ -10,6 +10,7 @@ vhigh shigh 0 {vdd}
 ron son on 1k
 rcal slow cal 1k
 rfast slow fast 1k
+rlo slow lo 1k
 rstrobe slow strobe 1k
 rd5 shigh d5 1k
 rd4 slow d4 1k
@@ -21,14 +22,14 @@ rd0 slow d0 1k
 * MAIN LOOP PROBE
 ipd 0 anode 0
 xfe anode in frontend
-xrx vdd 0 in outp outn on cal fast strobe d5 d4 d3 d2 d1 d0 dec fbm rfm fbd fbd rx_open
+xrx vdd 0 in outp outn on cal fast lo strobe d5 d4 d3 d2 d1 d0 dec fbm rfm fbd fbd rx_open
 vprobe fbm rfm dc 0 ac 0
 iprobe 0 rfm dc 0 ac 0
 
 * DUMMY LOOP PROBE
 ipdd 0 anoded 0
 xfed anoded ind frontend
-xrxd vdd 0 ind outpd outnd on cal fast strobe d5 d4 d3 d2 d1 d0 decd fbmd fbmd fbdd rfdd rx_open
+xrxd vdd 0 ind outpd outnd on cal fast lo strobe d5 d4 d3 d2 d1 d0 decd fbmd fbmd fbdd rfdd rx_open
 vprobed fbdd rfdd dc 0 ac 0
 iprobed 0 rfdd dc 0 ac 0
 

@@ -10,6 +10,7 @@ vhigh shigh 0 {vdd}
 ron son on 1k
 rcal slow cal 1k
 rfast slow fast 1k
+rlo slow lo 1k
 rstrobe slow strobe 1k
 rd5 shigh d5 1k
 rd4 slow d4 1k
@@ -21,12 +22,12 @@ rd0 slow d0 1k
 * RECEIVER WITH INDUCTOR
 ipd 0 anode dc 0 ac 1
 xfe anode in frontend
-xrx vdd 0 in outp outn on cal fast strobe d5 d4 d3 d2 d1 d0 dec rx
+xrx vdd 0 in outp outn on cal fast lo strobe d5 d4 d3 d2 d1 d0 dec rx
 
 * RECEIVER WITH INDUCTOR SHORTED
 ipds 0 anodes dc 0 ac 1
 xfes anodes ins frontend_short
-xrxs vdd 0 ins outps outns on cal fast strobe d5 d4 d3 d2 d1 d0 decs rx
+xrxs vdd 0 ins outps outns on cal fast lo strobe d5 d4 d3 d2 d1 d0 decs rx
 
 .control
 set num_threads=1

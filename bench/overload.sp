@@ -7,6 +7,7 @@ Recovery of the whole receiver from a 100 uA photodiode pulse of 20 ns, ten time
 
 * ENABLE AND LIGHT
 ven en_drive 0 pwl(0 0 {tenable} 0 {tenable+200p} {vdd})
+vgain gain_drive 0 0
 ipd 0 anode pwl(0 0 {tpulse} 0 {tpulse+200p} 100u {tpulse+20n} 100u {tpulse+20.2n} 0)
 
 .control

@@ -9,6 +9,7 @@ Power-down supply current of the whole receiver, enable low with the 50 MHz cloc
 
 * ENABLE LOW, DARK, THEN 18 UA OF LIGHT
 ven en_drive 0 pwl(0 0 {tenable} 0 {tenable+200p} {vdd})
+vgain gain_drive 0 0
 ipd 0 anode pwl(0 0 1.5u 0 1.51u 18u)
 
 .control

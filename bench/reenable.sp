@@ -8,6 +8,7 @@ Enable dropped during the offset search and raised again 200 ns later, then one 
 * ENABLE AND LIGHT
 ven en_drive 0 pwl(0 0 {tenable} 0 {tenable+200p} {vdd} {tdisable} {vdd} {tdisable+200p} 0
 + {treenable} 0 {treenable+200p} {vdd})
+vgain gain_drive 0 0
 ipd 0 anode pwl(0 0 {tpulse} 0 {tpulse+200p} 10u {tpulse+20n} 10u {tpulse+20.2n} 0)
 
 .control

@@ -11,6 +11,7 @@ vlow slow 0 0
 ron son on 1k
 rcal son cal 1k
 rfast son fast 1k
+rlo slow lo 1k
 rstrobe slow strobe 1k
 rd5 vdd d5 1k
 rd4 slow d4 1k
@@ -20,13 +21,14 @@ rd1 slow d1 1k
 rd0 slow d0 1k
 ipd 0 anode 0
 xfe anode in frontend
-xrx vdd 0 in outp outn on cal fast strobe d5 d4 d3 d2 d1 d0 dec rx
+xrx vdd 0 in outp outn on cal fast lo strobe d5 d4 d3 d2 d1 d0 dec rx
 
 * SUPPLY RAMP, ENABLE HIGH
 vramp vddr 0 pwl(0 0 {tramp} {vdd})
 ronr vddr onr 1k
 rcalr vddr calr 1k
 rfastr vddr fastr 1k
+rlor slow lor 1k
 rstrober slow strober 1k
 rd5r vddr d5r 1k
 rd4r slow d4r 1k
@@ -36,7 +38,7 @@ rd1r slow d1r 1k
 rd0r slow d0r 1k
 ipdr 0 anoder 0
 xfer anoder inr frontend
-xrxr vddr 0 inr outpr outnr onr calr fastr strober d5r d4r d3r d2r d1r d0r decr rx
+xrxr vddr 0 inr outpr outnr onr calr fastr lor strober d5r d4r d3r d2r d1r d0r decr rx
 
 * REFERENCE PROBES
 * a unit nbias load in each copy, drain on its own supply

@@ -11,6 +11,7 @@ vhigh shigh 0 {vdd}
 ron son on 1k
 rcal slow cal 1k
 rfast sfast fast 1k
+rlo slow lo 1k
 rstrobe slow strobe 1k
 rd5 shigh d5 1k
 rd4 slow d4 1k
@@ -23,7 +24,7 @@ rd0 slow d0 1k
 * fast is held high for the first 15 ns so that ref starts settled even from a poor operating point
 ipd 0 anode pulse(0 10u 30n 200p 200p 20n 200n)
 xfe anode in frontend
-xrx vdd 0 in outp outn on cal fast strobe d5 d4 d3 d2 d1 d0 dec rx
+xrx vdd 0 in outp outn on cal fast lo strobe d5 d4 d3 d2 d1 d0 dec rx
 
 .control
 set num_threads=1

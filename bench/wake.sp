@@ -7,6 +7,7 @@ Wake-up, calibration and one 10 uA photodiode pulse on the whole receiver with i
 
 * ENABLE AND LIGHT
 ven en_drive 0 pwl(0 0 {tenable} 0 {tenable+200p} {vdd})
+vgain gain_drive 0 0
 ipd 0 anode pwl(0 0 {tpulse} 0 {tpulse+200p} 10u {tpulse+20n} 10u {tpulse+20.2n} 0)
 
 .control

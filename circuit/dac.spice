@@ -1,4 +1,4 @@
-.subckt dac vdd vss out pbias nbias on cal d5 d4 d3 d2 d1 d0
+.subckt dac vdd vss out pbias nbias on cal lo d5 d4 d3 d2 d1 d0
 
 * CONTROL INVERTERS
 * The logic is 0.5 um long throughout, which keeps its leakage at ff_hot below 1 nA.

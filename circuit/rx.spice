@@ -1,18 +1,18 @@
-.subckt rx vdd vss in outp outn on cal fast strobe d5 d4 d3 d2 d1 d0 dec
-xrx vdd vss in outp outn on cal fast strobe d5 d4 d3 d2 d1 d0 dec fbm fbm fbd fbd rx_open
+.subckt rx vdd vss in outp outn on cal fast lo strobe d5 d4 d3 d2 d1 d0 dec
+xrx vdd vss in outp outn on cal fast lo strobe d5 d4 d3 d2 d1 d0 dec fbm fbm fbd fbd rx_open
 .ends rx
 
 * The feedback loops close on short top-level wires between the follower outputs and the Rf
 * ends, so the loop bench can break them with a probe without an ideal element inside the core.
-.subckt rx_open vdd vss in outp outn on cal fast strobe d5 d4 d3 d2 d1 d0 dec
+.subckt rx_open vdd vss in outp outn on cal fast lo strobe d5 d4 d3 d2 d1 d0 dec
 + fbm rfm fbd rfd
 
 * BLOCKS
-xcore vdd vss in out ref ngate pgate cgate fast fbm rfm fbd rfd rx_core
+xcore vdd vss in out ref ngate pgate cgate fast lo fbm rfm fbd rfd rx_core
 xfilt vdd vss on nbias pbias vcas ngate pgate cgate corefilter
 xpost vdd vss out ref outp outn nbias on postamp
 xbias vdd vss on nbias pbias vcas bias
-xdac vdd vss in pbias nbias on cal d5 d4 d3 d2 d1 d0 dac
+xdac vdd vss in pbias nbias on cal lo d5 d4 d3 d2 d1 d0 dac
 xpre vdd vss outp outn prep pren nbias cal preamp
 xlatch vdd vss prep pren strobe dec strongarm
 

@@ -1,4 +1,4 @@
-.subckt rx_core vdd vss in out ref ngate pgate cgate fast fbm rfm fbd rfd
+.subckt rx_core vdd vss in out ref ngate pgate cgate fast lo fbm rfm fbd rfd
 
 * CONTROL INVERTERS
 xmfastp fastb fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

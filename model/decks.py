@@ -53,7 +53,7 @@ def receiver_includes(setup: Setup) -> str:
 def controls(code: int) -> str:
     """Static controls through 1 kohm as in the receiver benches, cal low."""
     text = ["vsup vdd 0 {vdd}", "von son 0 {vdd}", "vlow slow 0 0", "vhigh shigh 0 {vdd}",
-            "ron son on 1k", "rcal slow cal 1k", "rfast slow fast 1k",
+            "ron son on 1k", "rcal slow cal 1k", "rfast slow fast 1k", "rlo slow lo 1k",
             "rstrobe slow strobe 1k"]
     for name, level in bits(code).items():
         text.append(f"r{name} {'shigh' if level else 'slow'} {name} 1k")
@@ -93,9 +93,9 @@ def device(instance: str, kind: str) -> str:
 
 # The receiver behind the input network, with the inductor in place and shorted, as in the noise bench
 RECEIVERS = ("ipd 0 anode dc 0 ac 1\nxfe anode in frontend\n"
-             "xrx vdd 0 in outp outn on cal fast strobe d5 d4 d3 d2 d1 d0 dec rx\n"
+             "xrx vdd 0 in outp outn on cal fast lo strobe d5 d4 d3 d2 d1 d0 dec rx\n"
              "ipds 0 anodes dc 0 ac 1\nxfes anodes ins frontend_short\n"
-             "xrxs vdd 0 ins outps outns on cal fast strobe d5 d4 d3 d2 d1 d0 decs rx\n")
+             "xrxs vdd 0 ins outps outns on cal fast lo strobe d5 d4 d3 d2 d1 d0 decs rx\n")
 
 
 def operating_point(setup: Setup) -> Path:
@@ -121,7 +121,7 @@ def operating_point(setup: Setup) -> Path:
             + receiver_includes(setup) + schematic_core(setup) + bench
             + RECEIVERS + "ical 0 in dc 0\n"
             + "ipdm 0 anodem dc 0\nxfem anodem inm frontend\n"
-            + "xrxm vdd 0 inm outpm outnm on cal fast strobe d5 d4 d3 d2 d1 d0 decm fbmm fbmm fbdm fbdm"
+            + "xrxm vdd 0 inm outpm outnm on cal fast lo strobe d5 d4 d3 d2 d1 d0 decm fbmm fbmm fbdm fbdm"
             + " rx_open_schematic\n"
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
     return write(setup, "operating_point", text)
@@ -165,7 +165,7 @@ def blocks(setup: Setup, op: dict) -> Path:
     lines += ["xbiasd vdd 0 vdd nbiasd pbiasd vcasd bias",
               "vcode code 0 dc " + str(CODE), "vcal dcal 0 dc 0",
               f"vdac dacs 0 dc {op['v_in']} ac 1", "vsdac dacs dacout 0", "hdac dacnoise 0 vsdac 1",
-              "xdac vdd 0 dacout pbiasd nbiasd vdd dcal d5 d4 d3 d2 d1 d0 dac"]
+              "xdac vdd 0 dacout pbiasd nbiasd vdd dcal 0 d5 d4 d3 d2 d1 d0 dac"]
     for bit in range(6):
         lines.append(f"bd{bit} d{bit} 0 v={setup.vdd} * (floor((v(code) + 0.5) / {2 ** bit})"
                      f" - 2 * floor((v(code) + 0.5) / {2 ** (bit + 1)}))")
@@ -229,7 +229,7 @@ def offsets(setup: Setup, copies: int = COPIES) -> Path:
              "xfilt vdd 0 vdd nbias pbias vcas ngate pgate cgate corefilter"]
     control = ["set num_threads=1", "op"]
     for copy in range(1, copies + 1):
-        lines += [f"xcore{copy} vdd 0 in{copy} out{copy} ref{copy} ngate pgate cgate 0 fb{copy} fb{copy}"
+        lines += [f"xcore{copy} vdd 0 in{copy} out{copy} ref{copy} ngate pgate cgate 0 0 fb{copy} fb{copy}"
                   f" fbd{copy} fbd{copy} rx_core",
                   f"xpost{copy} vdd 0 out{copy} ref{copy} outp{copy} outn{copy} nbias vdd postamp"]
         control += [f"let tia_{copy} = v(out{copy}) - v(ref{copy})", f'echo "tia_{copy} = $&tia_{copy}"',
@@ -251,7 +251,7 @@ def dac_draws(setup: Setup, op: dict, copies: int = COPIES) -> Path:
     control = ["set num_threads=1", "op"]
     for copy in range(1, copies + 1):
         lines += [f"vdac{copy} dac{copy} 0 dc {op['v_in']}",
-                  f"xdac{copy} vdd 0 dac{copy} pbias nbias high cal high high high high high high dac"]
+                  f"xdac{copy} vdd 0 dac{copy} pbias nbias high cal 0 high high high high high high dac"]
         for name, (switch, kind) in DAC_SWITCHES.items():
             control += [f"let {name}_{copy} = abs(@{device(f'xdac{copy}.{switch}', kind)}[id])",
                         f'echo "{name}_{copy} = $&{name}_{copy}"']
@@ -334,7 +334,7 @@ def reference(setup: Setup) -> Path:
              "xfilt vdd 0 vdd nbias pbias vcas ngate pgate cgate corefilter",
              f"vfast fdrive 0 pwl(0 {{vdd}} {FAST_FALL} {{vdd}} {FAST_FALL + 200e-12} 0)",
              "rfast fdrive fast 1k",
-             "xcore vdd 0 in out ref ngate pgate cgate fast fb fb fbd fbd rx_core"]
+             "xcore vdd 0 in out ref ngate pgate cgate fast 0 fb fb fbd fbd rx_core"]
     end = strobe_times()[-1] + CLOCK
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                f"tran 100p {end} 0 1n", "let ref_error = v(ref) - v(xcore.dout)",

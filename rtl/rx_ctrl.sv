@@ -9,10 +9,12 @@ module rx_ctrl #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
+    input  logic       gain_lo, // low gain asked for the next burst
     input  logic       dec,     // 1 when outp > outn
     output logic       on,
     output logic       cal,
     output logic       fast,
+    output logic       lo,      // low gain for the whole burst
     output logic       strobe,
     output logic [5:0] dac,
     output logic       ready
@@ -35,13 +37,19 @@ module rx_ctrl #(
     // ENABLE SYNCHRONISER
     logic       reset_n;
     logic [1:0] sync;
+    logic [1:0] gain_sync;
     logic       run_n;
 
     assign reset_n = rst_n & en;
 
     always_ff @(posedge clk_gated or negedge reset_n) begin
-        if (!reset_n) sync <= 2'b00;
-        else           sync <= {sync[0], 1'b1};
+        if (!reset_n) begin
+            sync      <= 2'b00;
+            gain_sync <= 2'b00;
+        end else begin
+            sync      <= {sync[0], 1'b1};
+            gain_sync <= {gain_sync[0], gain_lo};
+        end
     end
 
     assign run_n = sync[1];
@@ -59,14 +67,18 @@ module rx_ctrl #(
             on        <= 1'b0;
             cal       <= 1'b0;
             fast      <= 1'b1;
+            lo        <= 1'b0;
             strobe    <= 1'b0;
             dac       <= 6'd32;
             ready     <= 1'b0;
         end else begin
             case (phase)
+                // The gain is taken once, with on, because the code found by the search
+                // holds only for the gain it was found at.
                 WAKE: begin
                     on  <= 1'b1;
                     cal <= 1'b1;
+                    if (count == '0) lo <= gain_sync[1];
                     if (count == COUNT_BITS'(WAKE_CYCLES)) begin
                         phase <= SETTLE;
                         fast  <= 1'b0;
