@@ -29,7 +29,7 @@ xcore vdd 0 in out ref ngate pgate cgate fast lo fb fb fbdummy fbdummy rx_core
 xfilt vdd 0 on nbias pbias vcas ngate pgate cgate corefilter
 xbias vdd 0 on nbias pbias vcas bias
 xdac vdd 0 in pbias nbias on cal lo d5 d4 d3 d2 d1 d0 dac
-xpost vdd 0 out ref outp outn nbias on postamp
+xpost vdd 0 out ref outp outn nbias on lo postamp
 
 .control
 set num_threads=1

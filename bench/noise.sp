@@ -1,4 +1,4 @@
-Input-referred noise current of the receiver, inductor in place and shorted, DAC at code 40
+Input-referred noise current of the receiver in both gains, inductor in place and shorted, DAC at code 40
 .include ../circuit/rx.spice
 .include frontend.spice
 
@@ -11,6 +11,7 @@ ron son on 1k
 rcal slow cal 1k
 rfast slow fast 1k
 rlo slow lo 1k
+rlolow shigh lolow 1k
 rstrobe slow strobe 1k
 rd5 shigh d5 1k
 rd4 slow d4 1k
@@ -23,6 +24,11 @@ rd0 slow d0 1k
 ipd 0 anode dc 0 ac 1
 xfe anode in frontend
 xrx vdd 0 in outp outn on cal fast lo strobe d5 d4 d3 d2 d1 d0 dec rx
+
+* RECEIVER IN LOW GAIN WITH INDUCTOR
+ipdl 0 anodel dc 0 ac 1
+xfel anodel inl frontend
+xrxl vdd 0 inl outpl outnl on cal fast lolow strobe d5 d4 d3 d2 d1 d0 decl rx
 
 * RECEIVER WITH INDUCTOR SHORTED
 ipds 0 anodes dc 0 ac 1
@@ -39,11 +45,15 @@ set irn = "$&total"
 noise v(outps,outns) ipds dec 50 10k 250meg
 let total = inoise_total * 1e9
 set irn_short = "$&total"
+noise v(outpl,outnl) ipdl dec 50 10k 250meg
+let total = inoise_total * 1e9
+set irn_low = "$&total"
 
 * DENSITY CURVES FOR THE DATASHEET
 setplot noise3
 let density = noise1.inoise_spectrum
-wrdata noise_density.txt density inoise_spectrum
+let density_low = noise5.inoise_spectrum
+wrdata noise_density.txt density inoise_spectrum density_low
 
 * DENSITY AT THE BAND EDGE
 noise v(outp,outn) ipd lin 1 250meg 250meg
@@ -56,6 +66,7 @@ let match = 20 * log10($top_short / $top)
 
 echo "irn_na = $irn"
 echo "irn_short_na = $irn_short"
+echo "irn_low_na = $irn_low"
 echo "match_db = $&match"
 .endc
 .end

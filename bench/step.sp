@@ -1,4 +1,4 @@
-Differential output for a 10 uA photodiode pulse of 20 ns with 200 ps edges
+Differential output for photodiode pulses of 20 ns with 200 ps edges, 10 uA in high gain, 40 and 4 uA in low gain
 .include ../circuit/rx.spice
 .include frontend.spice
 
@@ -12,6 +12,7 @@ ron son on 1k
 rcal slow cal 1k
 rfast sfast fast 1k
 rlo slow lo 1k
+rlolow shigh lolow 1k
 rstrobe slow strobe 1k
 rd5 shigh d5 1k
 rd4 slow d4 1k
@@ -26,9 +27,17 @@ ipd 0 anode pulse(0 10u 30n 200p 200p 20n 200n)
 xfe anode in frontend
 xrx vdd 0 in outp outn on cal fast lo strobe d5 d4 d3 d2 d1 d0 dec rx
 
+* LOW GAIN, FULL SCALE AND A TENTH OF IT
+ipdf 0 anodef pulse(0 40u 30n 200p 200p 20n 200n)
+xfef anodef inf frontend
+xrxf vdd 0 inf outpf outnf on cal fast lolow strobe d5 d4 d3 d2 d1 d0 decf rx
+ipdt 0 anodet pulse(0 4u 30n 200p 200p 20n 200n)
+xfet anodet int frontend
+xrxt vdd 0 int outpt outnt on cal fast lolow strobe d5 d4 d3 d2 d1 d0 dect rx
+
 .control
 set num_threads=1
-save outp outn
+save outp outn outpf outnf outpt outnt
 tran 5p 60n 0 20p
 
 let response = v(outp) - v(outn)
@@ -37,7 +46,26 @@ let tend = 50n
 source bench/overshoot.ctl
 let overshoot_pct = overshoot
 let settled_mv = 1000 * (settled - base)
+
+* LOW GAIN
+let response = v(outpf) - v(outnf)
+let tonset = 30n
+let tend = 50n
+source bench/overshoot.ctl
+let overshoot_low_pct = overshoot
+let full = settled - base
+let response = v(outpt) - v(outnt)
+let tonset = 30n
+let tend = 50n
+source bench/overshoot.ctl
+let tenth = settled - base
+let settled_low_mv = 1000 * full
+let linearity_low_db = 20 * log10(full / (10 * tenth))
+
 echo "overshoot_pct = $&overshoot_pct"
 echo "settled_mv = $&settled_mv"
+echo "overshoot_low_pct = $&overshoot_low_pct"
+echo "settled_low_mv = $&settled_low_mv"
+echo "linearity_low_db = $&linearity_low_db"
 .endc
 .end

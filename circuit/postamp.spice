@@ -1,19 +1,26 @@
-.subckt postamp vdd vss sig ref outp outn nbias on
+.subckt postamp vdd vss sig ref outp outn nbias on lo
 
 * CONTROL INVERTER
 xmonp onb on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmonn onb on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmlop lob lo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlon lob lo vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * TAIL
 * The resistor and the tail gate capacitance low-pass nbias near 3 MHz. Without it the 40x copy
 * of the bias diode noise leaks into the output through the pair imbalance that the DAC code sets.
 xrtfilt nbias tgate vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 51 kohm
 xmtclamp tgate onb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtail tail tgate vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ 80 units, 0.8 mA
+xmtailp tailp tgate vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 40 units, 0.4 mA
+xmtailn tailn tgate vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 40 units, 0.4 mA
+
+* DEGENERATION
+xrdegen tailp tailn vss sky130_fd_pr__res_high_po w=1.41 l=5 $ 1.43 kohm, gain down by 12 dB
+xmdegen tailp lob tailn vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ about 20 ohm, costs 0.25 dB of high gain
 
 * PAIR AND LOADS
-xmsig outp sig tail vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ gm/Id near 9.5
-xmref outn ref tail vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ gm/Id near 9.5
+xmsig outp sig tailp vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ gm/Id near 9.5
+xmref outn ref tailn vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ gm/Id near 9.5
 xrloadp vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=1.15 $ 140 ohm, 55 mV drop for a gain near 0.55
 xrloadn vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=1.15 $ 140 ohm
 

@@ -10,7 +10,7 @@ xrx vdd vss in outp outn on cal fast lo strobe d5 d4 d3 d2 d1 d0 dec fbm fbm fbd
 * BLOCKS
 xcore vdd vss in out ref ngate pgate cgate fast lo fbm rfm fbd rfd rx_core
 xfilt vdd vss on nbias pbias vcas ngate pgate cgate corefilter
-xpost vdd vss out ref outp outn nbias on postamp
+xpost vdd vss out ref outp outn nbias on lo postamp
 xbias vdd vss on nbias pbias vcas bias
 xdac vdd vss in pbias nbias on cal lo d5 d4 d3 d2 d1 d0 dac
 xpre vdd vss outp outn prep pren nbias cal preamp

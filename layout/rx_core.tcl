@@ -8,6 +8,7 @@ set types {
     cascode {sky130_fd_pr__nfet_01v8 5 0.15 2 {}}
     follow  {sky130_fd_pr__nfet_01v8 8 0.15 4 {}}
     sink    {sky130_fd_pr__nfet_01v8 6 1 2 {}}
+    sinklo  {sky130_fd_pr__nfet_01v8 5 1 4 {}}
     source  {sky130_fd_pr__pfet_01v8 20 1 5 {}}
     header  {sky130_fd_pr__pfet_01v8 5 0.35 4 {}}
     invp    {sky130_fd_pr__pfet_01v8 1 0.15 1 {topc 0}}
@@ -253,16 +254,17 @@ column in 19.0
 # between the two channels, for the follower headers
 column folm 21.0
 column fold 22.0
-# right side
-column dm 48.5
-column dd 49.5
-column cgate 50.5
-column ngate 51.5
-column pgate 52.5
-column vss 53.5
-column vdd 54.5
-column dout 55.5
-column ref 56.5
+# right side, clear of the low-gain sinks at the end of the follower row
+column dm 59.5
+column dd 60.5
+column cgate 61.5
+column ngate 62.5
+column pgate 63.5
+column vss 64.5
+column vdd 65.5
+column dout 66.5
+column ref 67.5
+column sinkgate 68.5
 
 # INPUT PAIR
 # Two rows of four units a device, ABBA over BAAB, with a shorted unit at each row end.
@@ -408,6 +410,23 @@ foreach kind {a b} {
     gate $name top 47.65
     set x [expr {$x + 2.87 + $gap}]
 }
+set x_sinks [expr {$x - $gap}]
+# low-gain sinks, switched on with lo, behind a substrate tap that keeps the first sinks within
+# the latch-up distance
+set x_tap [expr {$x_sinks + 0.6}]
+set x [expr {$x_sinks + 1.2}]
+foreach kind {a b} {
+    set cx [expr {$x + 2.725}]
+    set name "sinklo_$kind"
+    place $name sinklo $cx [expr {$db + 2.5}]
+    if {$kind eq "a"} {
+        stripes $name {vss fbm vss fbm vss} $ys
+    } else {
+        stripes $name {vss fbd vss fbd vss} $ys
+    }
+    gate $name top 48.25
+    set x [expr {$x + 5.45 + $gap}]
+}
 set x_last [expr {$x - $gap}]
 track fbm 38.3 $x_first $x_last 0.4
 track folm 39.5 $x_first $x_followers 0.6
@@ -418,10 +437,11 @@ track out 36.75 $x_first $x_followers
 track out 46.45 $x_first $x_followers
 track {doutl dout} 36.15 $x_first $x_followers
 track dout 47.05 $x_first $x_followers
-track ngate 47.65 $x_followers $x_last
+track ngate 47.65 $x_followers $x_sinks
+track sinkgate 48.25 $x_sinks $x_last
 
 # substrate taps beside the cascodes and followers, joined to the ring
-foreach xt [list [expr {$x_first - 1.0}] [expr {$x_last + 1.0}]] {
+foreach xt [list [expr {$x_first - 1.0}] $x_tap [expr {$x_last + 1.0}]] {
     tap p [expr {$xt - 0.085}] $ring_top [expr {$xt + 0.085}] 46.0
 }
 
@@ -529,29 +549,33 @@ foreach name {ldl lda ldb ldr} {
 track vddl [head lda top] 1.0 10.0
 
 # FILTER
-set filter_x 58.0
+set filter_x 70.0
 place rfilt filter $filter_x 29.58
 track dout [headvia rfilt bottom 0.0] $filter_x $filter_x
 track ref [headvia rfilt top 0.0] $filter_x $filter_x
 
 # capacitor: bottom plate on vss through metal3 below it, top plate up through metal4
-set cap_x [expr {59.5 + 25.93}]
+set cap_x [expr {71.5 + 25.93}]
 place cfilt cap $cap_x 25.2
-rect metal3 70.0 -1.5 72.0 0.5
-via2 71.0 -1.0
-track vss -1.0 71.0 71.0
-rect metal4 61.0 49.0 63.0 52.8
-via3 62.0 52.4
-via2 62.0 52.4
-rect metal3 61.7 52.1 62.3 52.7
-track ref 52.4 62.0 62.0
+rect metal3 82.0 -1.5 84.0 0.5
+via2 83.0 -1.0
+track vss -1.0 83.0 83.0
+rect metal4 73.0 49.0 75.0 52.8
+via3 74.0 52.4
+via2 74.0 52.4
+rect metal3 73.7 52.1 74.3 52.7
+track ref 52.4 74.0 74.0
 
 # FAST SWITCH AND CONTROL INVERTERS
-# left to right: switch, its half-size dummy, inverter 2, inverter 1
-set xsw 61.0
-set xsd 62.6
-set xi2 64.2
-set xi1 65.8
+# left to right: switch, its half-size dummy, inverter 2, inverter 1, the lo inverter and the
+# two switches of the low-gain sink gate
+set xsw 73.0
+set xsd 74.6
+set xi2 76.2
+set xi1 77.8
+set xi3 79.4
+set xs1 81.0
+set xs2 82.6
 set yn 55.0
 set yp 59.0
 place sw switch $xsw 60.0
@@ -560,13 +584,17 @@ place invn2 invn $xi2 $yn
 place invp2 invp $xi2 $yp
 place invn1 invn $xi1 $yn
 place invp1 invp $xi1 $yp
+place invn3 invn $xi3 $yn
+place invp3 invp $xi3 $yp
+place sinkon invn $xs1 $yn
+place sinkoff invn $xs2 $yn
 
 # inverter gates between the n and p pads
-foreach xc [list $xi1 $xi2] {
+foreach xc [list $xi1 $xi2 $xi3] {
     rect metal1 [expr {$xc - 0.145}] [expr {$yn + 0.41}] [expr {$xc + 0.145}] [expr {$yp - 0.705}]
 }
 # outputs on metal3 between the right stripes
-foreach xc [list $xi1 $xi2] {
+foreach xc [list $xi1 $xi2 $xi3] {
     set xo [expr {$xc + 0.22}]
     via1 $xo $yn
     via2 $xo $yn
@@ -575,12 +603,13 @@ foreach xc [list $xi1 $xi2] {
     rect metal3 [expr {$xo - 0.2}] $yn [expr {$xo + 0.2}] $yp
 }
 # supplies through the outer stripes, vss rail below and vdd rail above
-foreach xc [list $xi1 $xi2] {
+foreach xc [list $xi1 $xi2 $xi3] {
     rect metal1 [expr {$xc - 0.335}] [expr {$yn - 1.2}] [expr {$xc - 0.105}] $yn
     rect metal1 [expr {$xc - 0.335}] $yp [expr {$xc - 0.105}] [expr {$yp + 3.5}]
 }
+rect metal1 [expr {$xs2 - 0.335}] [expr {$yn - 1.2}] [expr {$xs2 - 0.105}] $yn
 set rail_left [expr {$xsw - 1.0}]
-set rail_right [expr {$xi1 + 0.8}]
+set rail_right [expr {$xs2 + 0.8}]
 tap p $rail_left [expr {$yn - 1.285}] $rail_right [expr {$yn - 1.115}]
 tap n $rail_left [expr {$yp + 3.415}] $rail_right [expr {$yp + 3.585}]
 via1 [expr {$rail_left + 0.3}] [expr {$yn - 1.2}]
@@ -601,6 +630,25 @@ rect metal2 $xsd [expr {$y_fastl - 0.15}] [expr {$xi2 + 0.22}] [expr {$y_fastl +
 via2 [expr {$xi2 + 0.22}] $y_fastl
 rect metal1 [expr {$xsd - 0.13}] [expr {$y_fastl - 0.18}] [expr {$xsd + 0.13}] [expr {60.8 - 0.75 - 0.21}]
 via1 $xsd $y_fastl
+
+# lo on the gate strap of the lo inverter and on the gate of the sink-gate switch
+rect metal1 [expr {$xs1 - 0.145}] [expr {$yn + 0.41}] [expr {$xs1 + 0.145}] [expr {$yn + 0.9}]
+rect metal1 [expr {$xi3 - 0.145}] [expr {$yn + 0.6}] [expr {$xs1 + 0.145}] [expr {$yn + 0.9}]
+# lob from the inverter output to the gate of the sink-gate pull-down
+set y_lob [expr {$yp - 1.0}]
+via2 [expr {$xi3 + 0.22}] $y_lob
+rect metal2 [expr {$xi3 + 0.22}] [expr {$y_lob - 0.15}] $xs2 [expr {$y_lob + 0.15}]
+via1 $xs2 $y_lob
+rect metal1 [expr {$xs2 - 0.145}] [expr {$yn + 0.41}] [expr {$xs2 + 0.145}] $y_lob
+# ngate in, sinkgate out to its column, below the inverter outputs
+rect metal1 [expr {[stripe sinkon 0] - 0.13}] 54.22 [expr {[stripe sinkon 0] + 0.13}] $yn
+via1 [stripe sinkon 0] 54.4
+track ngate 54.4 [stripe sinkon 0] [stripe sinkon 0]
+via1 [stripe sinkon 1] $yn
+via1 [stripe sinkoff 1] $yn
+rect metal2 [stripe sinkon 1] [expr {$yn - 0.15}] [stripe sinkoff 1] [expr {$yn + 0.15}]
+rect metal2 [expr {[stripe sinkoff 1] - 0.15}] 53.05 [expr {[stripe sinkoff 1] + 0.15}] $yn
+track sinkgate 53.2 [stripe sinkoff 1] [stripe sinkoff 1]
 
 # switch between dout and ref, dummy with both ends on ref
 set y_ref 60.8
@@ -624,6 +672,7 @@ port ngate metal3 $column(ngate) 47.65
 port pgate metal3 $column(pgate) 71.0
 port cgate metal3 $column(cgate) 32.0
 port fast metal1 $xi1 [expr {$yn + 1.0}]
+port lo metal1 $xi3 [expr {$yn + 1.5}]
 port fbm metal2 4.6 33.5
 port rfm metal1 4.0 [head rfa top]
 port fbd metal2 7.6 32.9

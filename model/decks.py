@@ -173,7 +173,7 @@ def blocks(setup: Setup, op: dict) -> Path:
     # Post-amplifier behind its own bias, inputs at the levels of out and ref
     lines += ["xbiasp vdd 0 vdd nbiasp pbiasp vcasp bias",
               f"vsig sig 0 dc {op['v_out']} ac 0", f"vref ref 0 dc {op['v_ref']}",
-              "xpost vdd 0 sig ref postp postn nbiasp vdd postamp"]
+              "xpost vdd 0 sig ref postp postn nbiasp vdd 0 postamp"]
 
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
     for name, instance, kind in (("fol", "xfol", "nfet_01v8"), ("sink", "xsink", "nfet_01v8")):
@@ -231,7 +231,7 @@ def offsets(setup: Setup, copies: int = COPIES) -> Path:
     for copy in range(1, copies + 1):
         lines += [f"xcore{copy} vdd 0 in{copy} out{copy} ref{copy} ngate pgate cgate 0 0 fb{copy} fb{copy}"
                   f" fbd{copy} fbd{copy} rx_core",
-                  f"xpost{copy} vdd 0 out{copy} ref{copy} outp{copy} outn{copy} nbias vdd postamp"]
+                  f"xpost{copy} vdd 0 out{copy} ref{copy} outp{copy} outn{copy} nbias vdd 0 postamp"]
         control += [f"let tia_{copy} = v(out{copy}) - v(ref{copy})", f'echo "tia_{copy} = $&tia_{copy}"',
                     f"let raw_{copy} = v(outp{copy}) - v(outn{copy})", f'echo "raw_{copy} = $&raw_{copy}"']
     text = ("Offsets of the TIA and post-amplifier over mismatch draws\n"
