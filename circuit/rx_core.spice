@@ -27,7 +27,7 @@ xrmload vdd out vss sky130_fd_pr__res_high_po w=1.41 l=6 $ 1.66 kohm, loop gain 
 xmmfolen folm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ triode at 400 to 580 ohm and 25 to 32 mV, half the width cost 3.6 MHz at ss_hot
 xmmfol folm out fbm vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ wide and lightly biased for a low Vgs
 xmmsink fbm ngate vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 6 units, 60 uA
-xmmsinklo fbm sinkgate vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=3.625 pd=21.16 ps=26.45 $ 10 units more in low gain, 160 uA in all
+xmmsinklo fbm sinkgate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 100 uA more in low gain, short for a small drain on fbm
 xrmf rfm in vss sky130_fd_pr__res_high_po w=1.41 l=30 $ 7.2 kohm, input impedance near 400 ohm damps the inductor
 
 * DUMMY TIA
@@ -38,7 +38,7 @@ xrdload vdd dout vss sky130_fd_pr__res_high_po w=1.41 l=6 $ as main
 xmdfolen fold pgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ as main
 xmdfol fold dout fbd vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ as main
 xmdsink fbd ngate vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ as main
-xmdsinklo fbd sinkgate vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=3.625 pd=21.16 ps=26.45 $ as main
+xmdsinklo fbd sinkgate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ as main
 xrdf rfd din vss sky130_fd_pr__res_high_po w=1.41 l=30 $ as main
 
 * REFERENCE FILTER

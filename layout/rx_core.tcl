@@ -8,7 +8,7 @@ set types {
     cascode {sky130_fd_pr__nfet_01v8 5 0.15 2 {}}
     follow  {sky130_fd_pr__nfet_01v8 8 0.15 4 {}}
     sink    {sky130_fd_pr__nfet_01v8 6 1 2 {}}
-    sinklo  {sky130_fd_pr__nfet_01v8 5 1 4 {}}
+    sinklo  {sky130_fd_pr__nfet_01v8 5 0.5 2 {}}
     source  {sky130_fd_pr__pfet_01v8 20 1 5 {}}
     header  {sky130_fd_pr__pfet_01v8 5 0.35 4 {}}
     invp    {sky130_fd_pr__pfet_01v8 1 0.15 1 {topc 0}}
@@ -255,16 +255,16 @@ column in 19.0
 column folm 21.0
 column fold 22.0
 # right side, clear of the low-gain sinks at the end of the follower row
-column dm 59.5
-column dd 60.5
-column cgate 61.5
-column ngate 62.5
-column pgate 63.5
-column vss 64.5
-column vdd 65.5
-column dout 66.5
-column ref 67.5
-column sinkgate 68.5
+column dm 53.5
+column dd 54.5
+column cgate 55.5
+column ngate 56.5
+column pgate 57.5
+column vss 58.5
+column vdd 59.5
+column dout 60.5
+column ref 61.5
+column sinkgate 62.5
 
 # INPUT PAIR
 # Two rows of four units a device, ABBA over BAAB, with a shorted unit at each row end.
@@ -397,38 +397,24 @@ foreach kind {a b b a} {
     incr unit
 }
 set x_followers [expr {$x - $gap}]
+# sinks ABBA, the low-gain pair outside, switched on with lo
 set x [expr {$x - $gap + 1.0}]
-foreach kind {a b} {
-    set cx [expr {$x + 1.435}]
-    set name "sink_$kind"
-    place $name sink $cx [expr {$db + 3.0}]
-    if {$kind eq "a"} {
-        stripes $name {vss fbm vss} $ys
+foreach name {sinklo_a sink_a sink_b sinklo_b} {
+    set type [string range $name 0 end-2]
+    set width [expr {$type eq "sink" ? 2.87 : 1.87}]
+    place $name $type [expr {$x + $width / 2}] [expr {$db + ($type eq "sink" ? 3.0 : 2.5)}]
+    set drain [expr {[string index $name end] eq "a" ? "fbm" : "fbd"}]
+    stripes $name [list vss $drain vss] $ys
+    if {$type eq "sink"} {
+        gate $name top 47.65
     } else {
-        stripes $name {vss fbd vss} $ys
+        gate $name top 48.25
     }
-    gate $name top 47.65
-    set x [expr {$x + 2.87 + $gap}]
-}
-set x_sinks [expr {$x - $gap}]
-# low-gain sinks, switched on with lo, behind a substrate tap that keeps the first sinks within
-# the latch-up distance
-set x_tap [expr {$x_sinks + 0.6}]
-set x [expr {$x_sinks + 1.2}]
-foreach kind {a b} {
-    set cx [expr {$x + 2.725}]
-    set name "sinklo_$kind"
-    place $name sinklo $cx [expr {$db + 2.5}]
-    if {$kind eq "a"} {
-        stripes $name {vss fbm vss fbm vss} $ys
-    } else {
-        stripes $name {vss fbd vss fbd vss} $ys
-    }
-    gate $name top 48.25
-    set x [expr {$x + 5.45 + $gap}]
+    if {$name eq "sink_a"} {set x_main [expr {$x + $width}]}
+    set x [expr {$x + $width + $gap}]
 }
 set x_last [expr {$x - $gap}]
-track fbm 38.3 $x_first $x_last 0.4
+track fbm 38.3 $x_first $x_main 0.4
 track folm 39.5 $x_first $x_followers 0.6
 track fbd 40.7 $x_first $x_last 0.4
 track fold 43.1 $x_first $x_followers 0.6
@@ -437,11 +423,11 @@ track out 36.75 $x_first $x_followers
 track out 46.45 $x_first $x_followers
 track {doutl dout} 36.15 $x_first $x_followers
 track dout 47.05 $x_first $x_followers
-track ngate 47.65 $x_followers $x_sinks
-track sinkgate 48.25 $x_sinks $x_last
+track ngate 47.65 $x_followers $x_last
+track sinkgate 48.25 $x_followers $x_last
 
 # substrate taps beside the cascodes and followers, joined to the ring
-foreach xt [list [expr {$x_first - 1.0}] $x_tap [expr {$x_last + 1.0}]] {
+foreach xt [list [expr {$x_first - 1.0}] [expr {$x_last + 1.0}]] {
     tap p [expr {$xt - 0.085}] $ring_top [expr {$xt + 0.085}] 46.0
 }
 
@@ -549,33 +535,33 @@ foreach name {ldl lda ldb ldr} {
 track vddl [head lda top] 1.0 10.0
 
 # FILTER
-set filter_x 70.0
+set filter_x 64.0
 place rfilt filter $filter_x 29.58
 track dout [headvia rfilt bottom 0.0] $filter_x $filter_x
 track ref [headvia rfilt top 0.0] $filter_x $filter_x
 
 # capacitor: bottom plate on vss through metal3 below it, top plate up through metal4
-set cap_x [expr {71.5 + 25.93}]
+set cap_x [expr {65.5 + 25.93}]
 place cfilt cap $cap_x 25.2
-rect metal3 82.0 -1.5 84.0 0.5
-via2 83.0 -1.0
-track vss -1.0 83.0 83.0
-rect metal4 73.0 49.0 75.0 52.8
-via3 74.0 52.4
-via2 74.0 52.4
-rect metal3 73.7 52.1 74.3 52.7
-track ref 52.4 74.0 74.0
+rect metal3 76.0 -1.5 78.0 0.5
+via2 77.0 -1.0
+track vss -1.0 77.0 77.0
+rect metal4 67.0 49.0 69.0 52.8
+via3 68.0 52.4
+via2 68.0 52.4
+rect metal3 67.7 52.1 68.3 52.7
+track ref 52.4 68.0 68.0
 
 # FAST SWITCH AND CONTROL INVERTERS
 # left to right: switch, its half-size dummy, inverter 2, inverter 1, the lo inverter and the
 # two switches of the low-gain sink gate
-set xsw 73.0
-set xsd 74.6
-set xi2 76.2
-set xi1 77.8
-set xi3 79.4
-set xs1 81.0
-set xs2 82.6
+set xsw 67.0
+set xsd 68.6
+set xi2 70.2
+set xi1 71.8
+set xi3 73.4
+set xs1 75.0
+set xs2 76.6
 set yn 55.0
 set yp 59.0
 place sw switch $xsw 60.0
