@@ -4,6 +4,7 @@ module rx_ctrl_reset_case #(
     parameter string   NAME         = "",
     parameter bit      EN_START     = 1'b1,   // en from time zero
     parameter bit      RST_N_START  = 1'b1,   // rst_n from time zero
+    parameter bit      GAIN_LO      = 1'b1,   // gain_lo throughout
     parameter realtime RESET_AT     = 0.0,    // rst_n falls, when later than time zero
     parameter realtime RELEASE_AT   = 100.0,  // en and rst_n high from here
     parameter realtime DISABLE_AT   = 1900.0, // en falls
@@ -16,10 +17,12 @@ module rx_ctrl_reset_case #(
 
     logic       rst_n;
     logic       en;
+    logic       gain_lo;
     logic       dec;
     logic       on;
     logic       cal;
     logic       fast;
+    logic       lo;
     logic       strobe;
     logic [5:0] dac;
     logic       ready;
@@ -28,9 +31,10 @@ module rx_ctrl_reset_case #(
 
     // STIMULUS
     initial begin
-        en    = EN_START;
-        rst_n = RST_N_START;
-        dec   = 1'b0;
+        en      = EN_START;
+        rst_n   = RST_N_START;
+        gain_lo = GAIN_LO;
+        dec     = 1'b0;
         if (RESET_AT > 0.0) begin
             #(RESET_AT);
             rst_n = 1'b0;
@@ -48,16 +52,17 @@ module rx_ctrl_reset_case #(
     // UNKNOWN OUTPUT BITS
     // Bits are tested one at a time because Icarus 13 can return 1 from $isunknown on a
     // concatenation of known values.
-    logic [10:0] outputs;
-    bit   [10:0] seen;
+    logic [11:0] outputs;
+    bit   [11:0] seen;
 
-    assign outputs = {on, cal, fast, strobe, dac, ready};
+    assign outputs = {on, cal, fast, lo, strobe, dac, ready};
 
     function automatic string bit_name(input int index);
         case (index)
-            10:      return "on";
-            9:       return "cal";
-            8:       return "fast";
+            11:      return "on";
+            10:      return "cal";
+            9:       return "fast";
+            8:       return "lo";
             7:       return "strobe";
             0:       return "ready";
             default: return $sformatf("dac[%0d]", index - 1);
@@ -65,7 +70,7 @@ module rx_ctrl_reset_case #(
     endfunction
 
     function automatic void inspect();
-        for (int index = 0; index < 11; index++)
+        for (int index = 0; index < 12; index++)
             if ((outputs[index] === 1'bx || outputs[index] === 1'bz) && !seen[index]) begin
                 seen[index] = 1'b1;
                 unknowns++;
@@ -111,7 +116,7 @@ module rx_ctrl_reset_tb;
 
     rx_ctrl_reset_case #(
         .NAME("rst_n high, en low from time zero"),
-        .EN_START(1'b0), .RST_N_START(1'b1), .RESET_AT(0.0), .RELEASE_AT(145.0)
+        .EN_START(1'b0), .RST_N_START(1'b1), .GAIN_LO(1'b0), .RESET_AT(0.0), .RELEASE_AT(145.0)
     ) disabled (.clk(clk), .unknowns(disabled_unknowns), .samples(disabled_samples));
 
     rx_ctrl_reset_case #(

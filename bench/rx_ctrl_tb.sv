@@ -29,7 +29,7 @@ module rx_ctrl_tb;
     typedef enum int {
         CHECK_ON, CHECK_CAL, CHECK_FAST, CHECK_STROBE, CHECK_DAC, CHECK_READY,
         CHECK_RESET, CHECK_OFF_EDGE, CHECK_STILL, CHECK_READY_CAL, CHECK_GATE,
-        CHECK_CODE, CHECK_RESIDUAL, CHECK_STROBES, CHECK_ON_TIME, CHECK_READY_TIME,
+        CHECK_CODE, CHECK_RESIDUAL, CHECK_STROBES, CHECK_ON_TIME, CHECK_READY_TIME, CHECK_LO,
         CHECK_COUNT
     } check_t;
 
@@ -37,10 +37,12 @@ module rx_ctrl_tb;
     logic       clk = 1'b0;
     logic       rst_n;
     logic       en;
+    logic       gain_lo;
     logic       dec;
     logic       on;
     logic       cal;
     logic       fast;
+    logic       lo;
     logic       strobe;
     logic [5:0] dac;
     logic       ready;
@@ -88,6 +90,7 @@ module rx_ctrl_tb;
     string   label;
     real     case_offset;
     real     case_threshold;
+    bit      case_gain;          // gain_lo at the wake-up
     int      expected_code;
     bit      running;            // rst_n and en high, wake-up in progress
     int      edge_count;
@@ -111,6 +114,12 @@ module rx_ctrl_tb;
         end
     endfunction
 
+    // Icarus pads "low" to the width of "high" in a ternary of string literals.
+    function automatic string clock_half(input bit high);
+        if (high) return "high";
+        return "low";
+    endfunction
+
     function automatic string where_now();
         return $sformatf("%0.1f ns", $realtime);
     endfunction
@@ -123,13 +132,13 @@ module rx_ctrl_tb;
     endfunction
 
     function automatic void compare_reset(input string at);
-        if ({on, cal, fast, strobe, dac, ready} !== {1'b0, 1'b0, 1'b1, 1'b0, 6'd32, 1'b0})
-            fail(CHECK_RESET, $sformatf("on cal fast strobe %b%b%b%b, dac %b, ready %b at %s, expected reset state",
-                                        on, cal, fast, strobe, dac, ready, at));
+        if ({on, cal, fast, lo, strobe, dac, ready} !== {1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 6'd32, 1'b0})
+            fail(CHECK_RESET, $sformatf("on cal fast lo strobe %b%b%b%b%b, dac %b, ready %b at %s, expected reset state",
+                                        on, cal, fast, lo, strobe, dac, ready, at));
     endfunction
 
     function automatic void compare_edge(input int edge_index);
-        logic       on_e, cal_e, fast_e, strobe_e, ready_e;
+        logic       on_e, cal_e, fast_e, lo_e, strobe_e, ready_e;
         logic [5:0] dac_e;
         string      at;
 
@@ -138,6 +147,7 @@ module rx_ctrl_tb;
         ready_e  = edge_index >= READY_EDGE;
         cal_e    = on_e && !ready_e;
         fast_e   = edge_index < FAST_EDGE;
+        lo_e     = on_e && case_gain;
         strobe_e = edge_index > SEARCH_EDGE && !ready_e && (edge_index - SEARCH_EDGE) % 2 == 1;
         if (ready_e) dac_e = 6'(expected_code);
         else if (edge_index <= SEARCH_EDGE) dac_e = 6'd32;
@@ -146,6 +156,7 @@ module rx_ctrl_tb;
         compare_bit(CHECK_ON, "on", on, on_e, at);
         compare_bit(CHECK_CAL, "cal", cal, cal_e, at);
         compare_bit(CHECK_FAST, "fast", fast, fast_e, at);
+        compare_bit(CHECK_LO, "lo", lo, lo_e, at);
         compare_bit(CHECK_STROBE, "strobe", strobe, strobe_e, at);
         compare_bit(CHECK_READY, "ready", ready, ready_e, at);
         if (dac !== dac_e)
@@ -163,7 +174,7 @@ module rx_ctrl_tb;
     end
 
     // EVENT CHECKS
-    always @(on or cal or fast or strobe or dac or ready) begin
+    always @(on or cal or fast or lo or strobe or dac or ready) begin
         if (ready === 1'b1 && cal !== 1'b0)
             fail(CHECK_READY_CAL, $sformatf("ready is high with cal %b at %s", cal, where_now()));
         if ($realtime != clk_rise_time && $realtime != reset_time)
@@ -182,10 +193,15 @@ module rx_ctrl_tb;
     always @(posedge strobe) if (running) strobes++;
 
     // DRIVER
-    task automatic arm(input string name, input real offset_v, input real threshold_v);
+    // gain_lo is set here, with en low, and the case expects lo to follow it for the whole burst.
+    task automatic arm(input string name, input real offset_v, input real threshold_v,
+                       input bit gain = 1'b0);
         label          = name;
+        if (gain) label = {name, ", low gain"};
         case_offset    = offset_v;
         case_threshold = threshold_v;
+        case_gain      = gain;
+        gain_lo        = gain;
         offset         = offset_v;
         threshold      = threshold_v;
         expected_code  = reference_code(offset_v, threshold_v);
@@ -267,8 +283,9 @@ module rx_ctrl_tb;
 
     // One wake-up checked from en rising to en falling, then a few cycles with en low.
     task automatic wake_up(input string name, input real offset_v, input real threshold_v,
-                           input bit clock_high, input real delay, input int hold, input int idle);
-        arm(name, offset_v, threshold_v);
+                           input bit clock_high, input real delay, input int hold, input int idle,
+                           input bit gain = 1'b0);
+        arm(name, offset_v, threshold_v, gain);
         raise_en(clock_high, delay);
         repeat (READY_EDGE + hold) @(posedge clk);
         finish_run();
@@ -276,8 +293,40 @@ module rx_ctrl_tb;
         repeat (idle) @(posedge clk);
     endtask
 
+    // Every other pair of cases runs in low gain, which must not change the search.
     task automatic plain_case(input string name, input real offset_v, input real threshold_v);
-        wake_up(name, offset_v, threshold_v, 1'b0, 1.0 + (cases % 9), 4 + cases % 5, 2 + cases % 3);
+        wake_up(name, offset_v, threshold_v, 1'b0, 1.0 + (cases % 9), 4 + cases % 5, 2 + cases % 3,
+                cases % 4 >= 2);
+    endtask
+
+    // GAIN_LO DRIVERS
+    // Toggles gain_lo at uneven spacings from the rise of on until en falls. Some changes land
+    // on rising clk edges.
+    task automatic toggle_while_on();
+        int index = 0;
+        @(posedge on);
+        while (running) begin
+            gain_lo = ~gain_lo;
+            #(index % 4 == 3 ? 20.0 : 3.0 + 4.0 * (index % 4));
+            index++;
+        end
+    endtask
+
+    // Toggles gain_lo with en low, then leaves the case's value 1 ns before en rises.
+    task automatic toggle_in_power_down(input bit clock_high, input real delay);
+        for (int index = 0; index < 9; index++) begin
+            #(3.0 + 4.0 * (index % 4));
+            gain_lo = ~gain_lo;
+        end
+        fork
+            raise_en(clock_high, delay);
+            begin
+                if (clock_high) @(posedge clk);
+                else @(negedge clk);
+                #(delay - 1.0);
+                gain_lo = case_gain;
+            end
+        join
     endtask
 
     // CASES
@@ -290,6 +339,7 @@ module rx_ctrl_tb;
     initial begin
         rst_n      = 1'b1;
         en         = 1'b0;
+        gain_lo    = 1'b1;
         dec        = 1'bx;
         label      = "power-up";
         reset_time = 0.0;
@@ -386,6 +436,72 @@ module rx_ctrl_tb;
         rst_n = 1'b1;
         repeat (4) @(posedge clk);
         raise_en(1'b0, 3.0);
+        repeat (READY_EDGE + 6) @(posedge clk);
+        finish_run();
+        drop_en(1'b0, 3.0);
+        repeat (3) @(posedge clk);
+
+        // GAIN STEP
+        // gain_lo taken at the wake-up, en rising in either half of the clock
+        for (int index = 0; index < 4; index++)
+            wake_up($sformatf("gain at the wake-up, en rising in clk %s", clock_half(index % 2 == 1)),
+                    (17.3 - 9.1 * index) * 1e-3, 0.0, index % 2 == 1, 2.0 + index, 6, 3, index >= 2);
+        wake_up("gain held for 400 cycles", -8.4e-3, 0.0, 1'b0, 3.0, 400, 3, 1'b1);
+
+        // gain_lo toggling while en is high
+        for (int index = 0; index < 4; index++)
+            fork
+                wake_up($sformatf("gain_lo toggling while en is high, en rising in clk %s",
+                                  clock_half(index % 2 == 1)),
+                        (-23.6 + 14.2 * index) * 1e-3, 0.0, index % 2 == 1, 1.5 + 2.0 * index, 40, 3,
+                        index < 2);
+                toggle_while_on();
+            join
+
+        // gain_lo toggling during power-down
+        for (int index = 0; index < 4; index++) begin
+            arm($sformatf("gain_lo toggled in power-down, en rising in clk %s", clock_half(index % 2 == 1)),
+                (5.9 - 12.5 * index) * 1e-3, 0.0, index == 1 || index == 2);
+            toggle_in_power_down(index % 2 == 1, 2.0 + index);
+            repeat (READY_EDGE + 5) @(posedge clk);
+            finish_run();
+            drop_en(1'b0, 2.0 + index);
+            repeat (4) @(posedge clk);
+        end
+
+        // At the short first pulse the first synchroniser flop and the gain flop race, and
+        // the case where only sync[0] takes the edge is forced here.
+        arm("gain flop misses the short first pulse", 12.2e-3, 0.0, 1'b1);
+        @(posedge clk);
+        #2.0;
+        begin_run();
+        edge_count = 1;
+        force dut.gain_sample = 1'b0;
+        en = 1'b1;
+        #1 release dut.gain_sample;
+        repeat (READY_EDGE + 5) @(posedge clk);
+        finish_run();
+        drop_en(1'b0, 2.0);
+        repeat (3) @(posedge clk);
+
+        // Reset to high gain, rst_n pulsed in low gain and then low with gain_lo high in power-down
+        arm("rst_n low in low gain", -30.8e-3, 0.0, 1'b1);
+        raise_en(1'b0, 4.0);
+        repeat (SEARCH_EDGE + 5) @(posedge clk);
+        #3.0;
+        pulse_rst_n(13.0);
+        repeat (READY_EDGE + 6) @(posedge clk);
+        finish_run();
+        drop_en(1'b1, 3.0);
+        repeat (30) @(posedge clk);
+        arm("rst_n low while en is low and gain_lo high", 26.4e-3, 0.0, 1'b1);
+        abort_run();
+        rst_n = 1'b0;
+        repeat (4) @(posedge clk);
+        @(negedge clk) #3.0;
+        rst_n = 1'b1;
+        repeat (4) @(posedge clk);
+        raise_en(1'b1, 5.0);
         repeat (READY_EDGE + 6) @(posedge clk);
         finish_run();
         drop_en(1'b0, 3.0);

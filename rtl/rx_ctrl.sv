@@ -35,20 +35,23 @@ module rx_ctrl #(
     assign clk_gated = clk & en;
 
     // ENABLE SYNCHRONISER
+    // gain_lo has one flop here and lo is its second. The edge at which sync[0] first takes a 1
+    // can come as the reset releases, and the gain flop may miss it and keep its reset value
+    // while the wake-up starts anyway. lo therefore takes the sample of the following edge.
     logic       reset_n;
     logic [1:0] sync;
-    logic [1:0] gain_sync;
+    logic       gain_sample;
     logic       run_n;
 
     assign reset_n = rst_n & en;
 
     always_ff @(posedge clk_gated or negedge reset_n) begin
         if (!reset_n) begin
-            sync      <= 2'b00;
-            gain_sync <= 2'b00;
+            sync        <= 2'b00;
+            gain_sample <= 1'b0;
         end else begin
-            sync      <= {sync[0], 1'b1};
-            gain_sync <= {gain_sync[0], gain_lo};
+            sync        <= {sync[0], 1'b1};
+            gain_sample <= gain_lo;
         end
     end
 
@@ -78,7 +81,7 @@ module rx_ctrl #(
                 WAKE: begin
                     on  <= 1'b1;
                     cal <= 1'b1;
-                    if (count == '0) lo <= gain_sync[1];
+                    if (count == '0) lo <= gain_sample;
                     if (count == COUNT_BITS'(WAKE_CYCLES)) begin
                         phase <= SETTLE;
                         fast  <= 1'b0;
