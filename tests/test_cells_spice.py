@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +12,7 @@ CASES = Path(__file__).resolve().parent / "cases" / "cells"
 SCRIPT = ROOT / "synth" / "cells_spice.py"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+LIBERTY = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 sys.path.insert(0, str(SCRIPT.parent))
 import cells_spice  # noqa: E402
@@ -145,3 +147,33 @@ def test_wrong_top_fails(tmp_path):
     assert result.returncode != 0
     assert "no module other" in result.stderr
     assert not out.exists()
+
+
+# CELL WRAPPER OF THE PD BENCH
+# The wrapper calls rx_ctrl by position, so a port added to the RTL must be added to the call
+# in the same place.
+def test_wrapper_follows_the_synthesised_ports(tmp_path):
+    design = tmp_path / "rx_ctrl.json"
+    environment = dict(os.environ, RTL=str(ROOT / "rtl/rx_ctrl.sv"), LIBERTY=str(LIBERTY),
+                       JSON=str(design), REPORT=str(tmp_path / "rx_ctrl.stat"))
+    synthesis = subprocess.run([os.environ.get("YOSYS", "yosys"), "-q", "-c",
+                                str(ROOT / "synth/rx_ctrl.tcl")],
+                               env=environment, capture_output=True, text=True, timeout=600)
+    assert synthesis.returncode == 0, synthesis.stdout + synthesis.stderr
+    result, out = generate(tmp_path, design, kit=KIT, top="rx_ctrl")
+    assert result.returncode == 0, result.stderr
+    ports = subckt(out.read_text(), "rx_ctrl")[0].split()[2:]
+
+    wrapper = (ROOT / "bench/ctrl_cells.spice").read_text().splitlines()
+    call = next(line.split() for line in wrapper if line.startswith("xcells "))
+    assert call[-1] == "rx_ctrl"
+    nodes = [{"vlogic": "vdd", "0": "vss"}.get(node, re.sub(r"^d(\d)$", r"dac_\1", node))
+             for node in call[1:-1]]
+    assert nodes == ports
+
+
+def test_both_wrappers_have_one_port_list():
+    def port_line(name):
+        lines = (ROOT / "bench" / name).read_text().splitlines()
+        return next(line for line in lines if line.startswith(".subckt ctrl "))
+    assert port_line("ctrl_cells.spice") == port_line("ctrl.spice")
