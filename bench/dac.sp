@@ -1,4 +1,4 @@
-DAC transfer with the bias block, output held at the TIA input level, codes 0 to 63
+DAC transfer with the bias block in both gains, output held at the TIA input level, codes 0 to 63
 .param vin=0.62
 .include ../circuit/bias.spice
 .include ../circuit/dac.spice
@@ -27,9 +27,17 @@ vout out 0 {vin}
 set num_threads=1
 save i(vout) vdd
 
-* TRANSFER
+* Every analysis starts from an empty set of plots and every figure is taken from it, so a
+* missed analysis leaves no stale vector behind and fails the run.
+
+* HIGH GAIN TRANSFER
+destroy all
 dc vcode 0 63 1
 let current = i(vout) * 1e6
+if length(current) ne 64
+  echo "Error: the high-gain transfer has $&length(current) points"
+  unlet current
+end
 let step = current[1,63] - current[0,62]
 let lsb = (current[63] - current[0]) / 63
 let dnl = abs(step / lsb - 1)
@@ -46,27 +54,106 @@ echo "dac_min_step_ua = $&dac_min_step_ua"
 let middle = current[32]
 let high = v(vdd)[0]
 set middle = $&middle
+set high = $&high
 set sink = $&dac_sink_ua
 set source = $&dac_source_ua
-set high = $&high
 
-* OUTPUT RANGE
+* HIGH GAIN OUTPUT RANGE
 * Both full-scale currents across 0.5 to 0.75 V at out, which covers the TIA input over the
 * corners, as a share of their value at the TIA level
 alter vcode dc = 0
+destroy all
 dc vout 0.5 0.75 0.01
-let sinkrange = 100 * (vecmax(i(vout)) - vecmin(i(vout))) / $sink * 1e6
+let range = i(vout) * 1e6
+if length(range) ne 26
+  echo "Error: the high-gain sink range has $&length(range) points"
+  unlet range
+end
+let sinkrange = 100 * (vecmax(range) - vecmin(range)) / $sink
 echo "dac_sink_range_pct = $&sinkrange"
 alter vcode dc = 63
+destroy all
 dc vout 0.5 0.75 0.01
-let sourcerange = 100 * (vecmax(i(vout)) - vecmin(i(vout))) / $source * 1e6
+let range = i(vout) * 1e6
+if length(range) ne 26
+  echo "Error: the high-gain source range has $&length(range) points"
+  unlet range
+end
+let sourcerange = 100 * (vecmax(range) - vecmin(range)) / $source
 echo "dac_source_range_pct = $&sourcerange"
-alter vcode dc = 32
 
-* HALF UNIT
+* HIGH GAIN HALF UNIT
 alter vcal dc = $high
+destroy all
 dc vcode 32 32 1
-let dac_half_ua = $middle - i(vout) * 1e6
+let half = i(vout) * 1e6
+if length(half) ne 1
+  echo "Error: the high-gain half unit has no point"
+  unlet half
+end
+let dac_half_ua = $middle - half
 echo "dac_half_ua = $&dac_half_ua"
+
+* LOW GAIN TRANSFER
+alter vcal dc = 0
+alter vlo dc = $high
+destroy all
+dc vcode 0 63 1
+let current = i(vout) * 1e6
+if length(current) ne 64
+  echo "Error: the low-gain transfer has $&length(current) points"
+  unlet current
+end
+let step = current[1,63] - current[0,62]
+let lsb = (current[63] - current[0]) / 63
+let dnl = abs(step / lsb - 1)
+let dac_sink_low_ua = -current[0]
+let dac_source_low_ua = current[63]
+let dac_lsb_low_ua = lsb
+let dac_dnl_low_lsb = vecmax(dnl)
+let dac_min_step_low_ua = vecmin(step)
+echo "dac_sink_low_ua = $&dac_sink_low_ua"
+echo "dac_source_low_ua = $&dac_source_low_ua"
+echo "dac_lsb_low_ua = $&dac_lsb_low_ua"
+echo "dac_dnl_low_lsb = $&dac_dnl_low_lsb"
+echo "dac_min_step_low_ua = $&dac_min_step_low_ua"
+let middle = current[32]
+set middle = $&middle
+set sink = $&dac_sink_low_ua
+set source = $&dac_source_low_ua
+
+* LOW GAIN OUTPUT RANGE
+alter vcode dc = 0
+destroy all
+dc vout 0.5 0.75 0.01
+let range = i(vout) * 1e6
+if length(range) ne 26
+  echo "Error: the low-gain sink range has $&length(range) points"
+  unlet range
+end
+let sinkrange = 100 * (vecmax(range) - vecmin(range)) / $sink
+echo "dac_sink_range_low_pct = $&sinkrange"
+alter vcode dc = 63
+destroy all
+dc vout 0.5 0.75 0.01
+let range = i(vout) * 1e6
+if length(range) ne 26
+  echo "Error: the low-gain source range has $&length(range) points"
+  unlet range
+end
+let sourcerange = 100 * (vecmax(range) - vecmin(range)) / $source
+echo "dac_source_range_low_pct = $&sourcerange"
+
+* LOW GAIN HALF UNIT
+alter vcal dc = $high
+destroy all
+dc vcode 32 32 1
+let half = i(vout) * 1e6
+if length(half) ne 1
+  echo "Error: the low-gain half unit has no point"
+  unlet half
+end
+let dac_half_low_ua = $middle - half
+echo "dac_half_low_ua = $&dac_half_low_ua"
 .endc
 .end

@@ -20,6 +20,8 @@ xmd1bp d1b d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 p
 xmd1bn d1b d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmd0bp d0b d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmd0bn d0b d0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlobp lob lo vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmlobn lob lo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT SELECT
 * A bit reaches out only while on is high, so out sees no current in power-down.
@@ -27,6 +29,36 @@ xmcalonpa calonx calb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=
 xmcalonpb calon sleep calonx vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmcalonna calon calb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmcalonnb calon sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlowonpa lowonx lob vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmlowonpb lowon sleep lowonx vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmlowonna lowon lob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlowonnb lowon sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlowoffp lowoff lowon vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmlowoffn lowoff lowon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlowsel5pa lowsel5x d5b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmlowsel5pb lowsel5 lowoff lowsel5x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmlowsel5na lowsel5 d5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlowsel5nb lowsel5 lowoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlowsel4pa lowsel4x d4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmlowsel4pb lowsel4 lowoff lowsel4x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmlowsel4na lowsel4 d4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlowsel4nb lowsel4 lowoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlowsel3pa lowsel3x d3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmlowsel3pb lowsel3 lowoff lowsel3x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmlowsel3na lowsel3 d3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlowsel3nb lowsel3 lowoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlowsel2pa lowsel2x d2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmlowsel2pb lowsel2 lowoff lowsel2x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmlowsel2na lowsel2 d2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlowsel2nb lowsel2 lowoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlowsel1pa lowsel1x d1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmlowsel1pb lowsel1 lowoff lowsel1x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmlowsel1na lowsel1 d1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlowsel1nb lowsel1 lowoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlowsel0pa lowsel0x d0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmlowsel0pb lowsel0 lowoff lowsel0x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmlowsel0na lowsel0 d0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlowsel0nb lowsel0 lowoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsel5pa sel5x d5b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmsel5pb sel5 sleep sel5x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmsel5na sel5 d5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -132,6 +164,37 @@ xmbit0 drain0 pgate source0 vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.35 ad=0.1827 
 xmout0 out sel0 drain0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdump0 vss d0b drain0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* LOW-GAIN SOURCES
+* In low gain each bit gets a second source equal to its own, with switches of its own to out
+* and to a dump. A switch stacked on the bit's own out switch ran out of gate drive above
+* 0.70 V at ss_cold. In high gain both switches are off, so the second drain floats to its
+* source and carries nothing, and out sees only the open switch.
+xrlow5 vdd lowsource5 vss sky130_fd_pr__res_high_po w=0.35 l=17.88
+xmlow5 lowdrain5 pgate lowsource5 vdd sky130_fd_pr__pfet_01v8 w=20.16 l=0.35 nf=32 ad=2.9232 as=3.1059 pd=29.44 ps=31.28
+xmlowout5 out lowsel5 lowdrain5 vss sky130_fd_pr__nfet_01v8_lvt w=1.89 l=0.15 nf=2 ad=0.2741 as=0.5481 pd=2.47 ps=4.94 $ as xmout5, out on the inner diffusion
+xmlowdump5 lowdump d5b lowdrain5 vss sky130_fd_pr__nfet_01v8_lvt w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
+xrlow4 vdd lowsource4 vss sky130_fd_pr__res_high_po w=0.35 l=36.73
+xmlow4 lowdrain4 pgate lowsource4 vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.35 nf=16 ad=1.4616 as=1.6443 pd=14.72 ps=16.56
+xmlowout4 out lowsel4 lowdrain4 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 nf=2 ad=0.1378 as=0.2755 pd=1.53 ps=3.06
+xmlowdump4 lowdump d4b lowdrain4 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+xrlow3 vdd lowsource3 vss sky130_fd_pr__res_high_po w=0.35 l=74.41
+xmlow3 lowdrain3 pgate lowsource3 vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.35 nf=8 ad=0.7308 as=0.9135 pd=7.36 ps=9.2
+xmlowout3 out lowsel3 lowdrain3 vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xmlowdump3 lowdump d3b lowdrain3 vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xrlow2 vdd lowsource2 vss sky130_fd_pr__res_high_po w=0.35 l=149.79
+xmlow2 lowdrain2 pgate lowsource2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.35 nf=4 ad=0.3654 as=0.5481 pd=3.68 ps=5.52
+xmlowout2 out lowsel2 lowdrain2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlowdump2 lowdump d2b lowdrain2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrlow1 vdd lowsource1 vss sky130_fd_pr__res_high_po w=0.35 l=300.54
+xmlow1 lowdrain1 pgate lowsource1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 nf=2 ad=0.1827 as=0.3654 pd=1.84 ps=3.68
+xmlowout1 out lowsel1 lowdrain1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlowdump1 lowdump d1b lowdrain1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrlow0 vdd lowsource0 vss sky130_fd_pr__res_high_po w=0.35 l=602.05
+xmlow0 lowdrain0 pgate lowsource0 vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.35 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xmlowout0 out lowsel0 lowdrain0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlowdump0 lowdump d0b lowdrain0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlowdumpen lowdump lowon vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ all six dumps, 10 mV at 39 uA
+
 * SINK REFERENCE
 * The sink reference is fed from nbias by a stack equal to the source feeder and turned round by
 * a pfet mirror, so the sink follows the units over the corners. Fed from pbias it lost 7% against
@@ -160,6 +223,16 @@ xmcal out calon halfdrain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * fell to vss and the gate charge it released onto ngate moved the sink by 0.6 uA for a
 * microsecond after the search.
 xmhalfdump vdd calb halfdrain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* LOW-GAIN SINK
+* A second sink and half unit equal to the first, each reaching out through a series switch,
+* so that in high gain out sees only the switch's own junction.
+xmsinklow sinklowdrain ngate sinklowsource vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=16 ad=1.74 as=1.9575 pd=16.64 ps=18.72
+xrsinklow sinklowsource vss vss sky130_fd_pr__res_high_po w=0.35 l=8.31
+xmsinklowsel out lowon sinklowdrain vss sky130_fd_pr__nfet_01v8_lvt w=1.89 l=0.15 nf=2 ad=0.2741 as=0.5481 pd=2.47 ps=4.94 $ out on the inner diffusion
+xmhalflow halflowdrain ngate halflowsource vss sky130_fd_pr__nfet_01v8 w=1.45 l=4 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+xrhalflow halflowsource vss vss sky130_fd_pr__res_high_po w=0.35 l=743.46
+xmhalflowsel halfdrain lowon halflowdrain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * POWER DOWN
 * Long pull devices, since their leakage through the filter resistors would shift the gate lines.
