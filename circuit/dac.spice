@@ -193,7 +193,7 @@ xrlow0 vdd lowsource0 vss sky130_fd_pr__res_high_po w=0.35 l=602.05
 xmlow0 lowdrain0 pgate lowsource0 vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.35 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 xmlowout0 out lowsel0 lowdrain0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmlowdump0 lowdump d0b lowdrain0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmlowdumpen lowdump lowon vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ all six dumps, 10 mV at 39 uA
+xmlowdumpen lowdump lowon vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shared by the six dumps, 66 mV at 38 uA (ff_hot)
 
 * SINK REFERENCE
 * The sink reference is fed from nbias by a stack equal to the source feeder and turned round by
@@ -229,7 +229,7 @@ xmhalfdump vdd calb halfdrain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 * so that in high gain out sees only the switch's own junction.
 xmsinklow sinklowdrain ngate sinklowsource vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=16 ad=1.74 as=1.9575 pd=16.64 ps=18.72
 xrsinklow sinklowsource vss vss sky130_fd_pr__res_high_po w=0.35 l=8.31
-xmsinklowsel out lowon sinklowdrain vss sky130_fd_pr__nfet_01v8_lvt w=1.89 l=0.15 nf=2 ad=0.2741 as=0.5481 pd=2.47 ps=4.94 $ out on the inner diffusion
+xmsinklowsel out lowon sinklowdrain vss sky130_fd_pr__nfet_01v8_lvt w=1.89 l=0.15 nf=2 ad=0.2741 as=0.5481 pd=2.47 ps=4.94 $ out on the inner diffusion, 22 mV at ff_hot
 xmhalflow halflowdrain ngate halflowsource vss sky130_fd_pr__nfet_01v8 w=1.45 l=4 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
 xrhalflow halflowsource vss vss sky130_fd_pr__res_high_po w=0.35 l=743.46
 xmhalflowsel halfdrain lowon halflowdrain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
