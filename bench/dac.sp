@@ -34,8 +34,9 @@ save i(vout) vdd
 destroy all
 dc vcode 0 63 1
 let current = i(vout) * 1e6
-if length(current) ne 64
-  echo "Error: the high-gain transfer has $&length(current) points"
+let points = length(current)
+if points ne 64
+  echo "Error: the high-gain transfer has $&points points"
   unlet current
 end
 let step = current[1,63] - current[0,62]
@@ -65,8 +66,9 @@ alter vcode dc = 0
 destroy all
 dc vout 0.5 0.75 0.01
 let range = i(vout) * 1e6
-if length(range) ne 26
-  echo "Error: the high-gain sink range has $&length(range) points"
+let points = length(range)
+if points ne 26
+  echo "Error: the high-gain sink range has $&points points"
   unlet range
 end
 let sinkrange = 100 * (vecmax(range) - vecmin(range)) / $sink
@@ -75,8 +77,9 @@ alter vcode dc = 63
 destroy all
 dc vout 0.5 0.75 0.01
 let range = i(vout) * 1e6
-if length(range) ne 26
-  echo "Error: the high-gain source range has $&length(range) points"
+let points = length(range)
+if points ne 26
+  echo "Error: the high-gain source range has $&points points"
   unlet range
 end
 let sourcerange = 100 * (vecmax(range) - vecmin(range)) / $source
@@ -100,8 +103,9 @@ alter vlo dc = $high
 destroy all
 dc vcode 0 63 1
 let current = i(vout) * 1e6
-if length(current) ne 64
-  echo "Error: the low-gain transfer has $&length(current) points"
+let points = length(current)
+if points ne 64
+  echo "Error: the low-gain transfer has $&points points"
   unlet current
 end
 let step = current[1,63] - current[0,62]
@@ -127,8 +131,9 @@ alter vcode dc = 0
 destroy all
 dc vout 0.5 0.75 0.01
 let range = i(vout) * 1e6
-if length(range) ne 26
-  echo "Error: the low-gain sink range has $&length(range) points"
+let points = length(range)
+if points ne 26
+  echo "Error: the low-gain sink range has $&points points"
   unlet range
 end
 let sinkrange = 100 * (vecmax(range) - vecmin(range)) / $sink
@@ -137,8 +142,9 @@ alter vcode dc = 63
 destroy all
 dc vout 0.5 0.75 0.01
 let range = i(vout) * 1e6
-if length(range) ne 26
-  echo "Error: the low-gain source range has $&length(range) points"
+let points = length(range)
+if points ne 26
+  echo "Error: the low-gain source range has $&points points"
   unlet range
 end
 let sourcerange = 100 * (vecmax(range) - vecmin(range)) / $source
