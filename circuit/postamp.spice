@@ -15,12 +15,12 @@ xmtailp tailp tgate vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.
 xmtailn tailn tgate vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 40 units, 0.4 mA
 
 * DEGENERATION
-xrdegen tailp tailn vss sky130_fd_pr__res_high_po w=1.41 l=5 $ 1.43 kohm, gain down by 12 dB
+xrdegen tailp tailn vss sky130_fd_pr__res_high_po w=1.41 l=4.25 $ 1.26 kohm, gain down by 12 dB
 xmdegen tailp lob tailn vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ about 20 ohm, costs 0.25 dB of high gain
 
 * PAIR AND LOADS
-xmsig outp sig tailp vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ gm/Id near 9.5
-xmref outn ref tailn vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ gm/Id near 9.5
+xmsig outp sig tailp vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ lvt, so the tails keep 0.29 V at ff_hot while out falls 0.3 V in low gain
+xmref outn ref tailn vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ gm/Id near 9.5
 xrloadp vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=1.15 $ 140 ohm, 55 mV drop for a gain near 0.55
 xrloadn vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=1.15 $ 140 ohm
 
