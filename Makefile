@@ -83,15 +83,19 @@ mismatch: all
 	$(PYTHON) bench/spread.py $(BUILD)/mismatch/spec cal ambient
 
 # DATASHEET
-# Plots and the characteristics table of doc/datasheet.rst, read from a full signoff run in
-# SIGNOFF_RUN, whose ac, noise, wake and model benches write the curves. RUN_NAME names that run
-# in the table (for example RUN_NAME="the full run of commit abc1234"). Not part of CI.
+# Plots and the characteristics tables of doc/datasheet.rst. Most are read from a full signoff run
+# in SIGNOFF_RUN, whose ac, noise, wake and model benches write the curves. No row holds the
+# supply bench, so the full run does not run it, and it is run here at the four corners into
+# SUPPLY_RUN. RUN_NAME names the full run in the tables (for example RUN_NAME="the full run of
+# commit abc1234"). Not part of CI.
 SIGNOFF_RUN ?= $(BUILD)/signoff/mazlit
-datasheet:
+SUPPLY_RUN = $(BUILD)/supply
+datasheet: $(LAYOUT_GDS)
 	@test -n "$(RUN_NAME)" || { echo "datasheet: set RUN_NAME to the full run in $(SIGNOFF_RUN)"; exit 1; }
 	PIP_NO_CACHE_DIR=1 PIP_ROOT_USER_ACTION=ignore PIP_BREAK_SYSTEM_PACKAGES=1 \
 	  $(PYTHON) -m pip install --quiet numpy matplotlib
-	$(PYTHON) doc/datasheet.py $(SIGNOFF_RUN)/spec "$(RUN_NAME)" doc/datasheet
+	$(SIGNOFF) sim signoff/mazlit.toml supply --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out $(SUPPLY_RUN)
+	$(PYTHON) doc/datasheet.py $(SIGNOFF_RUN)/spec $(SUPPLY_RUN)/spec "$(RUN_NAME)" doc/datasheet
 
 clean:
 	rm -rf $(BUILD)

@@ -8,7 +8,8 @@ output offset with a 6-bit current DAC at its input, and it is ready within 2 us
 
 - Shunt-feedback common-source cascode TIA, with a matched dummy TIA behind a 0.6 MHz RC filter
   as its reference.
-- Resistively loaded differential post-amplifier, 150 fF of MIM load on each output.
+- Resistively loaded differential post-amplifier, 150 fF of MIM load on each output, with a
+  12 dB gain step for close targets.
 - Beta-multiplier bias with start-up and power-down.
 - 6-bit current-steering DAC of +-20 uA at the TIA input, with a clamp that holds the input
   low in power-down.
@@ -22,15 +23,16 @@ Block diagram
 
 ::
 
-               off-die                |                        macro
+               off-die                |            lo                   lo              macro
+                                      |            v                    v
     Ipd --+--- L 160n, Q 30 ---+ pad -+- in -> [TIA main] -out----> [post-amp] -outp/outn->
           |                    |      |   ^                           ^   |
-        Cpd 1p             0.2 pF     |   |     [TIA dummy]-RC 0.6MHz-ref |
+        Cpd 1p             0.2 pF     |   | lo->[TIA dummy]-RC 0.6MHz-ref |
                                       | [DAC 6b + clamp] <--dac[5:0]--+   v
                                       |                       |    [preamp]->[StrongARM]-dec-+
                                       |  [bias] -> [core filter] -> core                     |
                                       |     [rx_ctrl: sequencer + SAR] <---------------------+
-                                      |        ^ clk  ^ rst_n  ^ en   v ready
+                                      |        ^ clk  ^ rst_n  ^ en  ^ gain_lo   v ready   v lo
 
 Pins
 ----
@@ -70,12 +72,17 @@ Pins
      - digital input
      - CMOS, vdd
      - enable; low powers the receiver down, a rising edge starts wake-up and calibration
+   * - ``gain_lo``
+     - digital input
+     - CMOS, vdd
+     - high asks for low gain in the next burst; sampled after the rising edge of ``en``
+       (see Gain step)
    * - ``ready``
      - digital output
      - CMOS, vdd
      - high once the offset search has ended; low while ``en`` is low
 
-The controls between ``rx_ctrl`` and the analog receiver (``on``, ``cal``, ``fast``,
+The controls between ``rx_ctrl`` and the analog receiver (``on``, ``cal``, ``fast``, ``lo``,
 ``strobe``, ``dac[5:0]`` and ``dec``) stay inside the macro.
 
 Operating conditions
@@ -171,6 +178,27 @@ The wake bench at tt measured ``fast`` falling 1045 ns and ``ready`` rising 1485
 ``en`` (full run of b11bae0). If ``en`` falls at any point, the sequence is abandoned and
 starts afresh at the next rising edge.
 
+Gain step
+---------
+
+A close target returns an echo many times full scale, which the high-gain path compresses and
+times late. Low gain lowers the transimpedance by 12 dB (11 to 13 dB at every corner) and keeps
+the receiver linear to 40 uA of photocurrent, four times the high-gain full scale. The step is
+taken in the post-amplifier by source degeneration. Its tails are split, with a 1.43 kohm
+resistor between the sources that a switch shorts in high gain. The TIA keeps its feedback
+resistor and its loop. Both followers, main and dummy, raise their sinks from 60 to 160 uA in
+low gain, so that the main follower carries the larger photocurrent and the reference keeps
+tracking.
+
+The wake-up sequence and the calibration are the same in both gains, and the search runs in the
+gain of the burst, because a code holds only for the gain it was found at.
+
+``rx_ctrl`` samples ``gain_lo`` through the enable synchroniser and loads ``lo`` together with
+``on``, one clock edge after the first synchroniser flop. ``gain_lo`` must be steady from the
+rising edge of ``en`` until ``on`` rises, which is at most 60 ns at 50 MHz. A change of
+``gain_lo`` while ``en`` is high has no effect until the next wake-up. Reset and power-down give
+high gain.
+
 Electrical characteristics
 --------------------------
 
@@ -181,9 +209,9 @@ with the kit's resistor and capacitor corner of the same sense. In the netlist c
 "extracted" means that the run simulated the drawn and extracted ``rx_core`` with every other
 block as its schematic, "schematic" that the block ran as its schematic alone, and "model" that
 the figure comes from the Python model fitted at that corner. The offset rows before and after
-calibration hold 16 mismatch samples a corner. The power-down row is taken at ff_hot only,
-where the specification states it, with ``rx_ctrl`` as the kit's standard cells and the clock
-running.
+calibration hold 16 mismatch samples a corner in high gain and 8 in low gain. The power-down
+row is taken at ff_hot only, where the specification states it, with ``rx_ctrl`` as the kit's
+standard cells and the clock running.
 
 .. include:: datasheet/characteristics.rst
 
@@ -212,19 +240,69 @@ the project's own, which the same run holds at every corner.
 Each nanosecond of recovery hides 15 cm of range behind a saturating near echo, so 30 ns leaves
 4.5 m blind.
 
+In low gain, besides the gain step, the project's own rows below hold at the four corners.
+Their figures are in the characteristics table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - limit
+   * - -3 dB bandwidth, 160 nH in place
+     - at least 250 MHz
+   * - Main TIA phase margin at -20 and 85 C
+     - at least 45 deg
+   * - Input impedance at 398 MHz against high gain at the same corner, -20 and 85 C
+     - at least 0.9 times
+   * - Overshoot for a 40 uA, 20 ns pulse with 200 ps edges
+     - at most 10%
+   * - Output for 40 uA against ten times that for 4 uA
+     - within 1 dB
+   * - Input noise, 10 kHz to 250 MHz, at ss_hot
+     - at most 200 nA rms
+   * - Offset after calibration, 8 mismatch samples a corner
+     - within 6 mV
+   * - Offset after calibration with 18 uA of ambient light
+     - within 6 mV
+   * - Wake-up to within 5 mV of the calibrated output
+     - at most 2000 ns
+   * - Offset after ``gain_lo`` falls with ``en`` high
+     - within 6 mV, code unchanged
+   * - Recovery from a 400 uA, 20 ns pulse to within 5 mV
+     - at most 30 ns
+   * - Peak of ``in`` during and after that pulse
+     - below 1.2 V
+
+Supply rejection
+----------------
+
+The receiver passes fast supply steps to its output, and no limit is set on them. A 20 mV
+step of ``vdd`` with a 1 ns edge, with the DAC at code 32 and no light, gives a differential
+glitch of about 5.5 mV at tt and 6.8 mV at the slow corners in high gain, lasting about 2 ns,
+and 1.5 to 1.8 mV in low gain (supply bench on the extracted core at commit 2190c6e). The main
+TIA's ``out`` follows the supply through its load for a few nanoseconds, while ``ref``, behind
+its 0.6 MHz filter, does not. A supply step near an echo adds to it, and a droop of the supply
+when the laser fires can look like an echo.
+
+No row holds the supply bench, so ``make datasheet`` runs it at the four corners itself. The
+glitch rows give the larger excursion of each step with its sign.
+
+.. include:: datasheet/supply.rst
+
 Curves
 ------
 
 .. figure:: datasheet/transimpedance.png
 
-   Transimpedance at the four corners on the extracted core, with the 160 nH inductor (solid)
-   and with it shorted (dashed). Full run of b11bae0 (ac bench).
+   Transimpedance at the four corners on the extracted core. High gain with the 160 nH
+   inductor (solid) and with it shorted (dashed), beside low gain with the inductor. Full run
+   named in the table (ac bench).
 
 .. figure:: datasheet/noise_density.png
 
-   Input-referred noise current density at the four corners on the extracted core, with the
-   inductor (solid) and shorted (dashed), over the integration band of the noise row.
-   Full run of b11bae0 (noise bench).
+   Input-referred noise current density at the four corners on the extracted core, over the
+   integration band of the noise rows. High gain with the inductor (solid) and shorted
+   (dashed), beside low gain with the inductor. Full run named in the table (noise bench).
 
 .. figure:: datasheet/wake.png
 
@@ -236,6 +314,16 @@ Curves
    Offset after calibration. The model's 5000 bursts at tt and at ss_hot (model bench) against
    the 64 transistor mismatch samples of the cal bench at the four corners (extracted core),
    both from the full run of b11bae0.
+
+.. figure:: datasheet/supply_rejection.png
+
+   Gain from ``vdd`` to ``outp - outn`` at the four corners on the extracted core, in high gain
+   (solid) and low gain (dashed), DAC at code 32 and no light (supply bench).
+
+.. figure:: datasheet/supply_step.png
+
+   Change of ``outp - outn`` for a 20 mV rise of ``vdd`` in 1 ns and for the fall 100 ns later,
+   in both gains, at tt and at the corner of the largest glitch in high gain (supply bench).
 
 .. figure:: rx_core_layout.png
 
