@@ -246,3 +246,80 @@ Model bench
   strobes a step took 160 s at tt. The preamp's own offset and gain now come from two operating
   points, and eight steps of one strobe search a window around it that spans +-24 mV at the
   latch input (13 s).
+
+Gain step
+---------
+
+These were met while the low-gain state was built. Unless a run is named, the figures come from
+scratch copies of ``bench/ac.sp``, ``bench/step.sp`` and an input-impedance deck on the
+schematic of commit a98adb1 with the core changed as described, at the corner named.
+
+- **Tapped Rf with a switched branch on out.** The planned low gain split Rf into 2.0 and 5.5
+  kohm, shorted the 5.5 kohm segment with an nfet_01v8 (w=8), raised both follower sinks to
+  160 uA and lowered the loop gain with a pfet switch, a res_high_po and a MIM to vss on
+  ``out``. Three sets of sizes were tried, and none met every low-gain row:
+
+  - Branch near 600 ohm with 7.2 pF, Rf segment at 2.0 kohm: 10.1 dB of step, low-gain input
+    impedance 0.77 of the high-gain one at 398 MHz and 0.84 at 100 MHz, 9.9% overshoot at
+    40 uA (tt).
+  - Rf segment at 1.55 kohm (11.2 to 12.0 dB of step), branch 395 to 625 ohm with 3.2, 7.2 and
+    12.8 pF, each at ss_cold, tt and ff_hot: the input impedance ratio never passed 0.87 at
+    100 MHz. Where the ss_cold bandwidth held, the 40 uA overshoot reached 13 to 23% at tt and
+    21 to 31% at ff_hot. Where the overshoot was low, the low-gain bandwidth at ss_cold fell to
+    209 to 262 MHz.
+  - Branch near 230 ohm with 12.8 pF: ratio 0.99 at 100 MHz and 0.83 at 398 MHz, but the
+    response drooped by 4 dB at 200 MHz at ss_cold.
+
+  The branch lowers the loop gain only above its zero (25 to 60 MHz), while the transimpedance
+  at 1 MHz still sees the full loop gain. The mid-band gain then sits 1.5 to 2 dB below the
+  1 MHz figure that the bandwidth is measured from, and that droop took the margin that the
+  ss_cold bandwidth has. A loop gain lowered down to DC would need a load resistor to vdd of
+  about 400 ohm, 1.3 mA a TIA.
+- **Series input resistor in low gain.** 395 ohm between ``in`` and the TIA gate, bypassed in
+  high gain by an nfet_01v8 (w=20), damped the low-gain input well (390 MHz and 2.3% overshoot
+  at ss_cold, ratio 0.95). The bypass switch left 70 to 120 ohm in series in high gain and took
+  the high-gain bandwidth at ss_cold from 290 to 202 MHz, below the 250 MHz of the
+  specification.
+- **Pfet sources switched off in low gain.** Halving the input device gm with its current, with
+  a lighter branch on ``out``, gave 111 MHz of low-gain bandwidth at ss_cold, where the load
+  alone leaves the input device 0.18 mA.
+- **Step moved to the post-amplifier.** The design now keeps the TIA as it is in both states,
+  raises both follower sinks, and takes the 12 dB in the post-amplifier with source
+  degeneration between split tails. Input impedance, loop and bandwidth of the TIA stay those
+  of high gain.
+- **Post-amplifier tails in triode under the low-gain swing.** With the pair on nfet_01v8 the
+  tail node fell to 0.16 V at ff_hot while ``out`` swung 0.3 V down at 40 uA, and the pulse
+  grew by 0.69 dB against ten times a 4 uA pulse. The pair is now nfet_01v8_lvt, the tail
+  stays at 0.29 V or above, and the linearity figure is 0.13 dB at ff_hot (schematic). The
+  degeneration was shortened from 1.43 to 1.26 kohm to keep the step inside 11 to 13 dB with
+  the larger gm.
+- **Low-gain sinks drawn as long devices.** The first layout drew each 100 uA sink as w=20 l=1
+  with four fingers after the existing sinks, and ran the ``fbm`` track over them. ``fbm`` rose
+  to 27.9 fF of wiring against 25 fF, and the main phase margin at tt and -20 C fell from 50.9
+  to 48.2 deg (extracted, commit d5f3922). The sinks are now w=10 l=0.5 with two fingers,
+  placed outside the first sinks (ABBA), and the ``fbm`` track stops at the main sink:
+  24.9 fF and 49.7 deg.
+- **Gain taken from the short first pulse.** The first version of the gain pin gave
+  ``gain_lo`` a two-flop synchroniser of its own, and ``lo`` took its second flop at the first
+  wake cycle. That value came from the edge at which ``sync[0]`` first takes a 1. When ``en``
+  rises while ``clk`` is high, that edge arrives as the reset releases, the gain flop and
+  ``sync[0]`` race, and if only ``sync[0]`` takes the edge the burst starts in high gain with
+  ``gain_lo`` held high. The gain flop is now a single flop, and ``lo`` takes its sample one
+  edge later. The logic bench forces this race and failed on the first version.
+- **gain_lo unconstrained in the flow.** Under the same one-period max delay as ``rst_n`` and
+  ``en``, ``check_setup`` still counted the gain flop's D pin as an unconstrained endpoint,
+  because the port had no input delay, and ``flow/slack.tcl`` stopped at the slow corner.
+  Reset pins are no setup endpoints, which is why ``rst_n`` and ``en`` never showed this.
+  ``gain_lo`` now also gets a zero input delay.
+- **String ternary in Icarus.** ``cond ? "high" : "low"`` printed " low", padded to the width
+  of "high". The logic bench uses a small function instead.
+- **Low-gain source switch stacked on the bit's out switch.** The DAC's second source first
+  joined each bit's drain through an nfet_01v8_lvt switch driven by ``lowon``. Its source sat
+  above ``out`` by the out switch's drop, and at ``out`` = 0.75 V at ss_cold it ran out of gate
+  drive: the low-gain source at code 63 fell from 43.3 to 28.2 uA, and the source range over
+  0.5 to 0.75 V reached 37%. Each second source now has its own out switch, sourced at
+  ``out``, and its own dump, and the range is 2.7% at ss_cold as in high gain.
+- **A datasheet failure-path test passed for the wrong reason.** The first test of a missing
+  supply folder also had the main table failing, so a generator that dropped the supply
+  errors whenever the main table read well still passed. A second test now reads the main
+  table well and requires exactly the one supply error, exit status 1 and no output.
