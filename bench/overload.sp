@@ -12,7 +12,7 @@ ipd 0 anode pwl(0 0 {tpulse} 0 {tpulse+200p} 100u {tpulse+20n} 100u {tpulse+20.2
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(ready) v(fast) v(en) v(vdd) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+save v(in) v(outp) v(outn) v(ready) v(fast) v(en) v(vdd) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 tran 200p 3u
 
 * SEQUENCE EVENTS, CODE AND CALIBRATED OUTPUT
@@ -36,6 +36,18 @@ let swing = vdiff - vcal
 meas tran swingmax max swing from=$&tpulse to=3u
 meas tran swingmin min swing from=$&tpulse to=3u
 
+* PEAK OF THE INPUT
+* The result is deleted first, so a missed measure leaves in_peak_v undefined and fails the run.
+* A window outside the run gives 0 instead of failing, so the peak must also reach the level of
+* in at the start of the pulse.
+unlet inpeak inrest
+meas tran inrest find v(in) at=$&tpulse
+meas tran inpeak max v(in) from=$&tpulse to=3u
+if inpeak lt inrest
+  echo "Error: the peak of in lies below its level at the start of the pulse"
+  unlet inpeak
+end
+
 * CODE AFTER THE PULSE
 let tcode = 3u - 1n
 source bench/code.ctl
@@ -46,6 +58,7 @@ let code_kept = code_after eq code_before
 let peak_mv = swingmax*1e3
 let undershoot_mv = swingmin*1e3
 let offset_mv = vcal*1e3
+let in_peak_v = inpeak
 echo "recover_ns = $&recover_ns"
 echo "code_before = $&code_before"
 echo "code_after = $&code_after"
@@ -53,5 +66,6 @@ echo "code_kept = $&code_kept"
 echo "peak_mv = $&peak_mv"
 echo "undershoot_mv = $&undershoot_mv"
 echo "offset_mv = $&offset_mv"
+echo "in_peak_v = $&in_peak_v"
 .endc
 .end
