@@ -13,6 +13,7 @@ xfilt vdd vss on nbias pbias vcas ngate pgate cgate corefilter
 xpost vdd vss out ref outp outn nbias on postamp
 xbias vdd vss on nbias pbias vcas bias
 xdac vdd vss in pbias nbias on cal lo d5 d4 d3 d2 d1 d0 dac
+xclamp vdd vss in pgate ngate inclamp
 xpre vdd vss outp outn prep pren nbias cal preamp
 xlatch vdd vss prep pren strobe dec strongarm
 
@@ -20,6 +21,7 @@ xlatch vdd vss prep pren strobe dec strongarm
 * estimates at 0.1 fF/um of met1 and met2 over substrate, from the floorplan lengths between
 * blocks; the core's own wiring is in its extracted layout
 cwin in vss 8f
+cwclamp in vss 2f
 cwout out vss 6f
 cwref ref vss 6f
 cwnb nbias vss 20f
