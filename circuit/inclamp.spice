@@ -4,13 +4,13 @@
 * The knee sits a resistor drop above a small copy of the TIA input device at its current density,
 * so it follows the operating point of in over the corners. The drop is PTAT, like the current.
 xmcopy knee pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 3 units of the TIA source
-xrmargin knee replica vss sky130_fd_pr__res_high_po w=0.35 l=13 $ 13.9 kohm, knee 0.33 V above in at tt
+xrmargin knee replica vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 10.7 kohm, knee 0.25 V above in at tt
 xmreplica replica replica vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one finger of the TIA input device
 
 * CLAMP GATE
 * A diode of the clamp's own type, with its body on vdd, sets the gate one Vsg below the knee, so
-* the clamp carries 23 times the sink current when in reaches the knee.
-xmgate cgate cgate knee vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/23 of the clamp
+* the clamp carries 7.7 times the sink current when in reaches the knee.
+xmgate cgate cgate knee vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 7.5 mV of Vth mismatch, 13 mV at w=2
 xmsink cgate ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA
 xchold cgate vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, holds the gate within 10 mV through the overload
 * The gate floats in power-down. This pfet parks it below a threshold, so the gate line settles
