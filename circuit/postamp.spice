@@ -21,8 +21,8 @@ xmdegen tailp lob tailn vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=
 * PAIR AND LOADS
 xmsig outp sig tailp vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ lvt, so the tails keep 0.29 V at ff_hot while out falls 0.3 V in low gain
 xmref outn ref tailn vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ as xmsig
-xrloadp vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=1.15 $ 140 ohm, 55 mV drop for a gain near 0.58
-xrloadn vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=1.15 $ 140 ohm
+xrloadp vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=1.03 $ 131 ohm, 52 mV drop for a gain near 0.55
+xrloadn vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=1.03 $ 131 ohm
 
 * OUTPUT LOADS
 xcloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 $ 150 fF

@@ -161,8 +161,10 @@ def blocks(setup: Setup, op: dict) -> Path:
               netlist.copy_device(core, "xmmfol", "xfol", ["folm", "folgate", "fbm", "0"]),
               netlist.copy_device(core, "xmmsink", "xsink", ["fbm", "ngate", "0", "0"])]
 
-    # DAC behind its own bias, out held at the level of in
+    # DAC and input clamp behind their own bias, in held at its level
     lines += ["xbiasd vdd 0 vdd nbiasd pbiasd vcasd bias",
+              "xfiltd vdd 0 vdd nbiasd pbiasd vcasd ngated pgated cgated corefilter",
+              "xclampd vdd 0 dacout pgated ngated inclamp",
               "vcode code 0 dc " + str(CODE), "vcal dcal 0 dc 0",
               f"vdac dacs 0 dc {op['v_in']} ac 1", "vsdac dacs dacout 0", "hdac dacnoise 0 vsdac 1",
               "xdac vdd 0 dacout pbiasd nbiasd vdd dcal 0 d5 d4 d3 d2 d1 d0 dac"]
