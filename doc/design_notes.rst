@@ -493,3 +493,113 @@ block as its schematic.
 
 Neither bench runs with mismatch samples, and the offset rows of the cal bench remain the
 ones that carry the mismatch.
+
+Gain step
+---------
+
+A near target returns an echo many times full scale, and at 72 dBohm the receiver compresses it
+and times its edge late. While ``lo`` is high the transimpedance is 12 dB lower and the receiver
+stays linear to 40 uA. The calibration runs the same sequence in both states.
+
+Control
+~~~~~~~
+
+``gain_lo`` goes through one flop of its own in ``rx_ctrl``, clocked by the gated clock and
+cleared with ``en`` like the synchroniser. ``lo`` is loaded from that flop once, at the first
+wake-up cycle, together with ``on``. ``gain_lo`` is therefore sampled one edge after
+``sync[0]`` first takes a 1, and ``lo`` is the second flop of its synchroniser. We do not take
+the gain from the edge that starts the wake-up, because when ``en`` rises while ``clk`` is high
+that edge comes as the reset releases, and the gain flop could miss it while ``sync[0]`` takes
+it. ``lo`` is cleared by ``run_n``, so reset and power-down give high gain, and a change of
+``gain_lo`` with ``en`` high reaches only the gain flop. ``gain_lo`` must be steady from the
+rise of ``en`` until ``on`` rises, which is at most 60 ns at 50 MHz. The synthesised
+``rx_ctrl`` has 112 cells.
+
+Where the step is taken
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan tapped Rf and lowered the TIA loop gain with a switched RC branch on ``out``. We take
+the step in the post-amplifier instead, and the TIA keeps its Rf and loop in both states.
+
+- The TIA's input impedance is Rf/(1+T). With Rf four times lower it can only stay at 0.9 of
+  its high-gain value if T falls by about 4.5 as well. An RC branch lowers T only above its
+  zero, so the mid-band gain sits 1.5 to 2 dB below the 1 MHz figure that the bandwidth is
+  measured from, and that droop took the ss_cold bandwidth margin. Lowering T down to DC costs
+  about 1.3 mA a TIA. The three sets of sizes that we tried are in the design failures.
+- With Rf unchanged, 40 uA moves ``fbm`` by 0.29 V and ``out`` by about 0.33 V. The input
+  device, cascode and sinks keep their headroom over that swing, and the input device current
+  changes by a quarter, so the TIA stays linear once the followers carry enough current.
+- Input impedance, loop and bandwidth are then those of high gain by construction. The
+  receiver benches print ``zin_ratio`` of 0.92 to 0.96 and a low-gain phase margin about 4 deg
+  above the high-gain one, because the followers carry more current.
+
+The DAC nulls the TIA offset through the same Rf in both states, so the low-gain range is not
+needed for the offset. It is doubled all the same, as the plan asks, and nulls up to about
+40 uA of ambient light in low gain.
+
+Sizing
+~~~~~~
+
+- **Post-amplifier degeneration.** The tail is split into two 0.4 mA halves (w=80 l=1 each).
+  A 1.26 kohm res_high_po joins the two sources, and an nfet_01v8 of w=80 shorts it while
+  ``lo`` is low. The switch leaves about 20 ohm, 0.25 dB of high gain. The step is
+  (1/gm + R/2) / (1/gm + Rsw/2). It follows gm R of the pair, and the beta-multiplier bias
+  holds gm R nearly constant over the corners, so the step stays within 11.7 to 12.2 dB.
+- **Post-amplifier pair.** The pair is nfet_01v8_lvt. With nfet_01v8 the tail node fell to
+  0.16 V at ff_hot under the 0.3 V low-gain swing, and the pulse grew by 0.7 dB against ten
+  times a 4 uA pulse. The lvt pair keeps the tail at 0.29 V or above. Its larger gm raised the
+  high-gain DAC step at the output to 4.97 mV at ss_hot and the model's offset row to 5.63 mV,
+  so the loads were trimmed from 140 to 131 ohm (gain back near 0.55, step 4.73 mV, model row
+  5.43 mV at ss_hot, ``signoff sim signoff/mazlit.toml model --corner ss_hot`` at f00d617).
+- **Follower sinks.** Each TIA gets a second sink of 100 uA (w=10 l=0.5), whose gate
+  ``sinkgate`` is joined to ``ngate`` while ``lo`` is high and pulled to vss otherwise. The
+  followers carry 160 uA in low gain, so a 40 uA pulse and the offset current leave about 70%
+  of it. The dummy's sink switches too, so ``ref`` follows ``out`` when the follower Vgs
+  rises by about 48 mV. The sinks are short to keep their drains small on ``fbm``, which is at
+  24.9 of its 25 fF of wiring.
+- **DAC range in low gain.** While ``lo`` is high every bit gets a second source equal to its
+  own on the same ``pgate``, with its own out switch and dump, and a second 32-unit sink and
+  half unit reach ``out`` and ``halfdrain`` through series switches. Every new branch is gated
+  by ``lowon`` (``lo`` and ``on``), so in high gain the second drains float to their sources and
+  carry nothing, and the dac bench gives the high-gain figures of the release. In low gain sink,
+  source, LSB and half unit are twice the high-gain values within 0.1% at every corner (45.6 uA
+  of sink and 43.9 uA of source at ss_cold). A header pfet at each second resistor's supply end
+  was measured and not used, because it puts the second drains behind the on switch of every
+  set bit, 10 fF more on ``in`` at code 32. The open switches add 3.6 to 3.9 fF on ``in`` in
+  high gain, and the set bits' second drains about 27 fF at code 32 in low gain.
+
+Input clamp
+~~~~~~~~~~~
+
+An overload of 400 uA for 20 ns carries 8 pC, and without a clamp it lifted ``in`` to 3.8 to
+4.4 V. ``inclamp`` is a pfet_01v8_lvt (w=46 l=0.35) from ``in`` to vss, active in both states.
+Its gate is held one Vsg below a knee node by a diode of the same type with its body on vdd,
+so both see the same body effect. The knee is a 10.7 kohm drop above a one-finger copy of the
+TIA input device (nfet_01v8_lvt, w=10) fed from ``pgate`` at about the device's current
+density, so it follows the operating point of ``in`` over the corners. The drop is close to
+PTAT, which keeps the leakage at the operating point from rising with temperature. A 1 pF MIM
+holds the clamp gate within 10 mV through the overload, and a pfet gated by ``ngate`` parks it
+below a threshold in power-down so that it settles from a known level after ``on`` rises.
+
+A DC sweep of the block alone gave 10 uA at 0.75 to 0.86 V and 0.5 mA at 1.10 to 1.18 V, and
+a leakage of 25 to 66 nA at the operating point, which calibration nulls to within a DAC step
+(24 mismatch samples at ff_hot gave 24 to 156 nA). The clamp puts 10.6 to 12.5 fF on ``in``
+(AC admittance), and its wire is estimated at 2 fF. These are scratch decks on the schematic of
+commit 138ff67. The pfet_01v8 was too weak at ss_cold, where its source at 1.2 V sits 0.5 V
+below its body.
+
+The overload benches print the peak of ``in``. The full run gives it in the README.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+A 20 mV supply step with a 1 ns edge gives a differential glitch of 5.5 mV at tt and 6.8 mV at
+the slow corners in high gain, for about 2 ns, and 1.3 to 1.8 mV in low gain
+(``signoff sim signoff/mazlit.toml supply`` at 2190c6e, extracted core). The main TIA's
+``out`` is held by its loop only up to the loop bandwidth, and above it follows the supply
+through its load resistor. The dummy's ``out`` does the same, but ``ref`` sees it only behind
+the 0.6 MHz filter, so the post-amplifier takes the step as a signal. The supply-to-output gain
+rises from -48 dB at 1 MHz to -4 dB near 1 GHz in high gain. A glitch of that size is a 1.5 uA
+echo, 15% of full scale, so a supply droop when the laser fires can look like a near echo. No
+limit is set on it yet. A clean analog supply at the macro, or a reference filter with a
+supply-referred path at high frequency, would answer it.
