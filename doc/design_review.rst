@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reading and hand calculation. Each finding below is a
 failing case worked through the plan, with its severity, the fix that the design now carries and
 the run that covers it. A second reading of the plan added case S1, and the review of the first
-cut, which ran decks outside the project on the landed schematic, added findings 11 to 14.
+cut, which ran decks outside the project on the landed schematic, added findings 11 to 14. The
+review of the plan for the gain step added findings 15 to 21, the review of the release
+findings 22 and 23, and the logic bench of the gain step case S2.
 "Covered" means that the named
 run exists and ran in the last full ``signoff run``; where a run is missing or a figure is not met
 yet, the last column says so, and the item stands in ``signoff/pending``.
@@ -122,3 +124,77 @@ yet, the last column says so, and the item stands in ``signoff/pending``.
      - minor
      - ``make crossings`` runs each block's shortest bench at the crossings, outside CI
      - ``doc/crossings.rst``, with every result of the last run, failures too
+   * - 15
+     - A branch that lowers the loop gain by loading ``out`` only above a few MHz leaves a
+       pole-zero doublet, 10% of each search step still missing at the strobe (3.9 mV for the
+       bit-4 trial at ss_hot), and adds 30 fF to 0.5 pF on ``out`` when off.
+     - serious
+     - no branch: the step is taken in the post-amplifier and the TIA keeps its loop in both
+       states (see the design notes, and the design failures for the branches that were tried)
+     - cal_low bench, row lowgain_offset with 8 samples at four corners; extracted ``out`` at
+       21.0 fF against 25 fF (``doc/layout.rst``)
+   * - 16
+     - A 400 uA, 20 ns overload in low gain lands about 5.6 pC on ``in`` and lifts it by about
+       3.3 V, above vdd and the gate's rating.
+     - serious
+     - input clamp (``inclamp``) active in both states, a pfet_01v8_lvt whose gate tracks the
+       operating point through a replica, 0.5 mA at 1.10 to 1.18 V, about 12 fF on ``in``
+     - overload_low bench, rows lowgain_overload and input_peak; overload bench, rows
+       overload_recovery and input_peak_high; the clamp's leakage in the offset rows
+   * - 17
+     - The plan's CPU line added the gain step's decks to an old budget and came to about
+       32 minutes of CI.
+     - minor
+     - CPU recounted from the release run; the low-gain wake-up and the toggle share a deck
+     - CI time of the full run, in the README
+   * - 18
+     - A parallel Rg with its switch adds 4 to 5 fF to ``fbm``, which the extracted core held at
+       23.7 of its 25 fF.
+     - minor
+     - Rf is not tapped. The low-gain follower sinks are short devices whose drains sit on
+       ``fbm``, and the ``fbm`` track stops at the main sink
+     - extracted ``fbm`` at 24.9 fF and ``in`` at 35.3 fF (``doc/layout.rst``); rows
+       tia_stability and bandwidth
+   * - 19
+     - A 250 ohm floor on the low-gain input impedance gives a resonance Q of 1.5 and 20 to 25%
+       overshoot.
+     - minor
+     - the TIA's Rf and loop are those of high gain, so its input impedance is too
+     - loop bench figure ``zin_ratio`` at 398 MHz, row lowgain_input_impedance; row
+       lowgain_overshoot
+   * - 20
+     - The transimpedance at ``out`` is the feedback resistance plus the follower's 1/gm, so a
+       resistor ratio of 4 does not give 12 dB.
+     - minor
+     - the degeneration is sized from the simulated step at every corner; the step is a ratio
+       of post-amplifier gains, which follow gm R of the pair
+     - ac bench, row gain_step at four corners
+   * - 21
+     - A photocurrent into ``in`` is taken from the follower, whose sink carries 60 uA. In low
+       gain 40 uA of signal and the DAC current would cut it off, and switching the main
+       follower alone would move ``out`` against the dummy.
+     - serious
+     - both follower sinks rise to 160 uA together with ``lo``
+     - step bench, row lowgain_linearity at four corners; rows lowgain_offset and
+       lowgain_ambient
+   * - 22
+     - A 20 mV supply step with a 1 ns edge, receiver dark, gives a differential glitch of
+       5.6 mV at tt and 7 mV at ss_cold, the size of a 1.5 uA echo.
+     - minor (no row)
+     - cause recorded in the design notes; no limit set
+     - supply bench, run at the four corners by ``make datasheet``, figures and curves on the
+       datasheet
+   * - 23
+     - ``signoff/rx_core.toml`` held the drawn core's bandwidth at tt, ss_hot and ff_hot, but not
+       at ss_cold, where the whole receiver's bandwidth is worst.
+     - minor
+     - the drawn core's configuration runs at the four corners
+     - ``signoff/rx_core.toml``, row core_bandwidth
+   * - S2
+     - A two-flop synchroniser of its own for ``gain_lo``, read at the first wake cycle, races
+       ``sync[0]`` when ``en`` rises while ``clk`` is high, and the burst can start in high
+       gain with ``gain_lo`` held high.
+     - serious
+     - one gain flop, and ``lo`` loaded from it one edge after ``sync[0]`` first takes a 1
+     - logic bench case that forces the gain flop to miss the short first pulse, row
+       logic_bench
