@@ -281,6 +281,24 @@ module rx_ctrl_tb;
         rst_n = 1'b1;
     endtask
 
+    // The end of a checked wake-up: ready and six cycles more, then en low for three.
+    task automatic end_wake_up();
+        repeat (READY_EDGE + 6) @(posedge clk);
+        finish_run();
+        drop_en(1'b0, 3.0);
+        repeat (3) @(posedge clk);
+    endtask
+
+    // rst_n low for four cycles while en is low.
+    task automatic reset_with_en_low();
+        abort_run();
+        rst_n = 1'b0;
+        repeat (4) @(posedge clk);
+        @(negedge clk) #3.0;
+        rst_n = 1'b1;
+        repeat (4) @(posedge clk);
+    endtask
+
     // One wake-up checked from en rising to en falling, then a few cycles with en low.
     task automatic wake_up(input string name, input real offset_v, input real threshold_v,
                            input bit clock_high, input real delay, input int hold, input int idle,
@@ -409,10 +427,7 @@ module rx_ctrl_tb;
             repeat (SEARCH_EDGE + 2 + 3 * index) @(posedge clk);
             #(3.0 + index);
             pulse_rst_n(4.0 + 17.0 * index);
-            repeat (READY_EDGE + 6) @(posedge clk);
-            finish_run();
-            drop_en(1'b0, 3.0);
-            repeat (3) @(posedge clk);
+            end_wake_up();
         end
 
         // en low in the middle of the search
@@ -422,24 +437,13 @@ module rx_ctrl_tb;
         drop_en(1'b1, 4.0);
         repeat (2) @(posedge clk);
         raise_en(1'b0, 7.0);
-        repeat (READY_EDGE + 6) @(posedge clk);
-        finish_run();
-        drop_en(1'b0, 3.0);
-        repeat (3) @(posedge clk);
+        end_wake_up();
 
         // rst_n low while en is low
         arm("rst_n low while en is low", 3.3e-3, 0.0);
-        abort_run();
-        rst_n = 1'b0;
-        repeat (4) @(posedge clk);
-        @(negedge clk) #3.0;
-        rst_n = 1'b1;
-        repeat (4) @(posedge clk);
+        reset_with_en_low();
         raise_en(1'b0, 3.0);
-        repeat (READY_EDGE + 6) @(posedge clk);
-        finish_run();
-        drop_en(1'b0, 3.0);
-        repeat (3) @(posedge clk);
+        end_wake_up();
 
         // GAIN STEP
         // gain_lo taken at the wake-up, en rising in either half of the clock
@@ -495,17 +499,9 @@ module rx_ctrl_tb;
         drop_en(1'b1, 3.0);
         repeat (30) @(posedge clk);
         arm("rst_n low while en is low and gain_lo high", 26.4e-3, 0.0, 1'b1);
-        abort_run();
-        rst_n = 1'b0;
-        repeat (4) @(posedge clk);
-        @(negedge clk) #3.0;
-        rst_n = 1'b1;
-        repeat (4) @(posedge clk);
+        reset_with_en_low();
         raise_en(1'b1, 5.0);
-        repeat (READY_EDGE + 6) @(posedge clk);
-        finish_run();
-        drop_en(1'b0, 3.0);
-        repeat (3) @(posedge clk);
+        end_wake_up();
 
         label = "summary";
         $display("logic: %0d cases, %0d wake-ups", cases, wake_ups);

@@ -9,7 +9,9 @@ which ``make all`` builds and no commit holds. ``make layout-png`` redraws
 module).
 
 Unless stated otherwise, the figures below come from commit 35ab9ac, which added the follower
-headers, and later commits that changed only documents. "Extracted" means the receiver benches ran with the extracted core and the
+headers, and later commits that changed only documents. The gain step added the low-gain
+follower sinks, the ``lo`` inverter and the two switches of the sink gate; the sections that
+name commit 552dbbc or later describe the core with them. "Extracted" means the receiver benches ran with the extracted core and the
 schematics of every other block. "Schematic" means the same bench run with ``--schematic``.
 
 .. image:: rx_core_layout.png
@@ -18,12 +20,13 @@ schematics of every other block. "Schematic" means the same bench run with ``--s
 Floorplan
 ---------
 
-The cell is 111.9 um by 74.4 um (8322 um\ :sup:`2` in signoff's figure). From bottom to top,
+The cell is 117.9 um by 74.4 um since the gain step (111.9 um before). From bottom to top,
 the middle column holds:
 
 - the input pair, two rows of lvt units inside a substrate tap ring,
 - the cascodes,
-- the followers with the two current sinks at the right end,
+- the followers with the current sinks at the right end: the two 60 uA sinks in the middle and
+  the two low-gain sinks outside them,
 - the pfet sources in one n-well, with a tap row below and above them.
 
 The two follower headers sit in the same n-well, to the left of the sources, and share their
@@ -31,7 +34,10 @@ The two follower headers sit in the same n-well, to the left of the sources, and
 
 The Rf and load resistors sit at the left, next to ``in``. The reference filter is on the right:
 the 54 um filter resistor, the 5 pF MIM capacitor, and above the capacitor the fast-settle
-switch, its half-size dummy and the two control inverters.
+switch, its half-size dummy, the two ``fast`` inverters, the ``lo`` inverter and the two small
+nfets that join ``sinkgate`` to ``ngate`` or pull it to vss. The right channel and everything
+right of it moved 5 to 6 um to the right to make room for the low-gain sinks, and the channel
+gained a column for ``sinkgate``.
 
 The wiring follows one rule everywhere. Device stripes and gate straps are metal1, every row
 has horizontal metal2 tracks, and the tracks reach vertical metal3 columns in a channel on each
@@ -72,6 +78,10 @@ Every device keeps its schematic size after LVS merges the parallel units.
    * - xmmsink, xmdsink
      - whole
      - side by side at the end of the follower row
+   * - xmmsinklo, xmdsinklo (w=10 l=0.5 nf=2)
+     - whole
+     - outside the 60 uA sinks, so the four read ABBA; the ``fbm`` track stops at the main
+       60 uA sink
    * - xrmf, xrdf (l=30)
      - whole
      - dummy, A, B, dummy
@@ -114,6 +124,9 @@ Ports
    * - fast
      - metal1
      - gate strap of the first control inverter
+   * - lo
+     - metal1
+     - gate strap of the ``lo`` inverter
    * - rfm, rfd
      - metal1
      - top heads of the two Rf resistors
@@ -131,7 +144,8 @@ Wiring on the sensitive nets
 ----------------------------
 
 The totals are summed from ``build/extracted/rx_core.spice`` (``signoff extract
-signoff/rx_core.toml``), counting every capacitor on the net, to ground or to another net.
+signoff/rx_core.toml`` at commit 552dbbc, which drew the low-gain sinks), counting every
+capacitor on the net, to ground or to another net.
 
 .. list-table::
    :header-rows: 1
@@ -147,11 +161,20 @@ signoff/rx_core.toml``), counting every capacitor on the net, to ground or to an
    * - out
      - 25
      - 21.0
-     - dm 5.6, vss 4.8, dout 4.1, fbm 2.1, folm 1.3
+     - dm 5.6, vss 4.9, dout 4.1, fbm 2.1, folm 1.3
    * - fbm
      - 25
-     - 23.7
-     - folm 11.2, vss 4.2, fbd 3.9, out 2.1
+     - 24.9
+     - folm 11.1, vss 5.1, fbd 3.9, out 2.1, ngate 0.8
+
+The gain step left ``in`` and ``out`` as they were. ``fbm`` grew by 1.2 fF, from its track's
+run to the low-gain sink and from ``sinkgate`` and ``ngate`` above it. The budget on ``in``
+also holds what other blocks hang on it. In high gain, the input clamp adds 10.6 to 12.5 fF
+(AC admittance of ``inclamp`` alone) and an estimated 2 fF of wire, and the DAC's open
+low-gain switches 3.6 to 3.9 fF, so ``in`` carries about 54 fF of the 60 fF with the core's
+35.3 fF. In low gain the set bits' second DAC drains add about 27 fF at code 32. The first
+drawing of the low-gain sinks (long w=20 l=1 devices after the existing sinks, with the
+``fbm`` track run over them) put 27.9 fF on ``fbm``. It is in the design failures.
 
 Most of the ``fbm`` to ``folm`` part lies between the follower's own interleaved source and
 drain stripes, which went to ``vdd`` before the headers were added. The extracted netlist
