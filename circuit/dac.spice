@@ -33,32 +33,6 @@ xmlowonpa lowonx lob vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0
 xmlowonpb lowon sleep lowonx vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmlowonna lowon lob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmlowonnb lowon sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmlowoffp lowoff lowon vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmlowoffn lowoff lowon vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmlowsel5pa lowsel5x d5b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmlowsel5pb lowsel5 lowoff lowsel5x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmlowsel5na lowsel5 d5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmlowsel5nb lowsel5 lowoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmlowsel4pa lowsel4x d4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmlowsel4pb lowsel4 lowoff lowsel4x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmlowsel4na lowsel4 d4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmlowsel4nb lowsel4 lowoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmlowsel3pa lowsel3x d3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmlowsel3pb lowsel3 lowoff lowsel3x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmlowsel3na lowsel3 d3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmlowsel3nb lowsel3 lowoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmlowsel2pa lowsel2x d2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmlowsel2pb lowsel2 lowoff lowsel2x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmlowsel2na lowsel2 d2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmlowsel2nb lowsel2 lowoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmlowsel1pa lowsel1x d1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmlowsel1pb lowsel1 lowoff lowsel1x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmlowsel1na lowsel1 d1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmlowsel1nb lowsel1 lowoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmlowsel0pa lowsel0x d0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmlowsel0pb lowsel0 lowoff lowsel0x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmlowsel0na lowsel0 d0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmlowsel0nb lowsel0 lowoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmsel5pa sel5x d5b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmsel5pb sel5 sleep sel5x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmsel5na sel5 d5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -165,33 +139,36 @@ xmout0 out sel0 drain0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 a
 xmdump0 vss d0b drain0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * LOW-GAIN SOURCES
-* In low gain each bit gets a second source equal to its own, with switches of its own to out
-* and to a dump. A switch stacked on the bit's own out switch ran out of gate drive above
-* 0.70 V at ss_cold. In high gain both switches are off, so the second drain floats to its
-* source and carries nothing, and out sees only the open switch.
+* In low gain each bit gets a second source equal to its own, with an out switch and a dump of
+* its own driven by the bit's own select. The second out switches meet on lowout, which reaches
+* out through one wide switch on lowon, so out sees one junction in high gain. With that switch
+* and the dump enable off, the second sources have no path and carry nothing. Per-bit gates on
+* lowon cost a quarter more simulation time in every whole-receiver bench. A switch stacked on
+* the bit's own out switch ran out of gate drive above 0.70 V at ss_cold.
+xmlowshare out lowon lowout vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ all six bits, out on the inner diffusion
 xrlow5 vdd lowsource5 vss sky130_fd_pr__res_high_po w=0.35 l=17.88
 xmlow5 lowdrain5 pgate lowsource5 vdd sky130_fd_pr__pfet_01v8 w=20.16 l=0.35 nf=32 ad=2.9232 as=3.1059 pd=29.44 ps=31.28
-xmlowout5 out lowsel5 lowdrain5 vss sky130_fd_pr__nfet_01v8_lvt w=1.89 l=0.15 nf=2 ad=0.2741 as=0.5481 pd=2.47 ps=4.94 $ as xmout5, out on the inner diffusion
+xmlowout5 lowout sel5 lowdrain5 vss sky130_fd_pr__nfet_01v8_lvt w=1.89 l=0.15 nf=2 ad=0.2741 as=0.5481 pd=2.47 ps=4.94 $ as xmout5
 xmlowdump5 lowdump d5b lowdrain5 vss sky130_fd_pr__nfet_01v8_lvt w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
 xrlow4 vdd lowsource4 vss sky130_fd_pr__res_high_po w=0.35 l=36.73
 xmlow4 lowdrain4 pgate lowsource4 vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.35 nf=16 ad=1.4616 as=1.6443 pd=14.72 ps=16.56
-xmlowout4 out lowsel4 lowdrain4 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 nf=2 ad=0.1378 as=0.2755 pd=1.53 ps=3.06
+xmlowout4 lowout sel4 lowdrain4 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 nf=2 ad=0.1378 as=0.2755 pd=1.53 ps=3.06
 xmlowdump4 lowdump d4b lowdrain4 vss sky130_fd_pr__nfet_01v8_lvt w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
 xrlow3 vdd lowsource3 vss sky130_fd_pr__res_high_po w=0.35 l=74.41
 xmlow3 lowdrain3 pgate lowsource3 vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.35 nf=8 ad=0.7308 as=0.9135 pd=7.36 ps=9.2
-xmlowout3 out lowsel3 lowdrain3 vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xmlowout3 lowout sel3 lowdrain3 vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 xmlowdump3 lowdump d3b lowdrain3 vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 xrlow2 vdd lowsource2 vss sky130_fd_pr__res_high_po w=0.35 l=149.79
 xmlow2 lowdrain2 pgate lowsource2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.35 nf=4 ad=0.3654 as=0.5481 pd=3.68 ps=5.52
-xmlowout2 out lowsel2 lowdrain2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlowout2 lowout sel2 lowdrain2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmlowdump2 lowdump d2b lowdrain2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrlow1 vdd lowsource1 vss sky130_fd_pr__res_high_po w=0.35 l=300.54
 xmlow1 lowdrain1 pgate lowsource1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.35 nf=2 ad=0.1827 as=0.3654 pd=1.84 ps=3.68
-xmlowout1 out lowsel1 lowdrain1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlowout1 lowout sel1 lowdrain1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmlowdump1 lowdump d1b lowdrain1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrlow0 vdd lowsource0 vss sky130_fd_pr__res_high_po w=0.35 l=602.05
 xmlow0 lowdrain0 pgate lowsource0 vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.35 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-xmlowout0 out lowsel0 lowdrain0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmlowout0 lowout sel0 lowdrain0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmlowdump0 lowdump d0b lowdrain0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmlowdumpen lowdump lowon vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shared by the six dumps, 66 mV at 38 uA (ff_hot)
 

@@ -83,12 +83,12 @@ CHARACTERISTICS = [
     ("Wake-up, 18 uA ambient, low gain", "ambient_low", "wake_low_ns", "ns", "extracted"),
     ("Pulse for 40 uA on 18 uA ambient, low gain", "ambient_low", "pulse_low_mv", "mV",
      "extracted"),
-    ("Recovery from a 400 uA, 20 ns pulse, low gain", "overload_low", "recover_low_ns", "ns",
+    ("Recovery from a 400 uA, 20 ns pulse, low gain", "wake_low", "recover_low_ns", "ns",
      "extracted"),
-    ("Peak output swing, 400 uA pulse, low gain", "overload_low", "peak_low_mv", "mV",
+    ("Peak output swing, 400 uA pulse, low gain", "wake_low", "peak_low_mv", "mV",
      "extracted"),
-    ("Peak of in, 400 uA pulse, low gain", "overload_low", "in_peak_low_v", "V", "extracted"),
-    ("Code kept through the 400 uA pulse (1 = kept), low gain", "overload_low", "code_low_kept",
+    ("Peak of in, 400 uA pulse, low gain", "wake_low", "in_peak_low_v", "V", "extracted"),
+    ("Code kept through the 400 uA pulse (1 = kept), low gain", "wake_low", "code_low_kept",
      "", "extracted"),
 
     # model

@@ -558,15 +558,21 @@ Sizing
   rises by about 48 mV. The sinks are short to keep their drains small on ``fbm``, which is at
   24.9 of its 25 fF of wiring.
 - **DAC range in low gain.** While ``lo`` is high every bit gets a second source equal to its
-  own on the same ``pgate``, with its own out switch and dump, and a second 32-unit sink and
-  half unit reach ``out`` and ``halfdrain`` through series switches. Every new branch is gated
-  by ``lowon`` (``lo`` and ``on``), so in high gain the second drains float to their sources and
-  carry nothing, and the dac bench gives the high-gain figures of the release. In low gain sink,
+  own on the same ``pgate``, with an out switch and a dump of its own driven by the bit's own
+  select. The six second out switches meet on ``lowout``, which reaches ``out`` through one
+  nfet_01v8_lvt (w=4) gated by ``lowon`` (``lo`` and ``on``), and the second dumps share one
+  enable on ``lowon``. A second 32-unit sink and half unit reach ``out`` and ``halfdrain``
+  through series switches on ``lowon``. In high gain the second sources therefore have no path
+  and carry nothing, and the dac bench gives the high-gain figures of the release. In low gain sink,
   source, LSB and half unit are twice the high-gain values within 0.1% at every corner (45.6 uA
   of sink and 43.9 uA of source at ss_cold). A header pfet at each second resistor's supply end
   was measured and not used, because it puts the second drains behind the on switch of every
-  set bit, 10 fF more on ``in`` at code 32. The open switches add 3.6 to 3.9 fF on ``in`` in
-  high gain, and the set bits' second drains about 27 fF at code 32 in low gain.
+  set bit, 10 fF more on ``in`` at code 32. The first version gave each second out switch a
+  gate of its own, a NOR of the bit and ``lowon``. Those 26 gates made every whole-receiver run
+  about a quarter slower (a cal run at tt took 49 s against 37.5 s now) and took CI over its
+  20 minutes, so the second out switches now share one switch to ``out``. The dac bench gave
+  the same sink, source and step to 0.1% after the change. The open switches add about 3 fF on
+  ``in`` in high gain, and the set bits' second drains about 27 fF at code 32 in low gain.
 
 Input clamp
 ~~~~~~~~~~~
@@ -588,7 +594,8 @@ a leakage of 25 to 66 nA at the operating point, which calibration nulls to with
 commit 138ff67. The pfet_01v8 was too weak at ss_cold, where its source at 1.2 V sits 0.5 V
 below its body.
 
-The overload benches print the peak of ``in``. The full run gives it in the README.
+The overload bench (100 uA, high gain) and the low-gain wake deck (400 uA after the gain
+toggle) print the peak of ``in``. The full run gives it in the README.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~

@@ -139,7 +139,7 @@ yet, the last column says so, and the item stands in ``signoff/pending``.
      - serious
      - input clamp (``inclamp``) active in both states, a pfet_01v8_lvt whose gate tracks the
        operating point through a replica, 0.5 mA at 1.10 to 1.18 V, about 12 fF on ``in``
-     - overload_low bench, rows lowgain_overload and input_peak; overload bench, rows
+     - wake_low bench (400 uA after the gain toggle), rows lowgain_overload and input_peak; overload bench, rows
        overload_recovery and input_peak_high; the clamp's leakage in the offset rows
    * - 17
      - The plan's CPU line added the gain step's decks to an old budget and came to about
