@@ -319,6 +319,12 @@ schematic of commit a98adb1 with the core changed as described, at the corner na
   drive: the low-gain source at code 63 fell from 43.3 to 28.2 uA, and the source range over
   0.5 to 0.75 V reached 37%. Each second source now has its own out switch, sourced at
   ``out``, and its own dump, and the range is 2.7% at ss_cold as in high gain.
+- **CI over 20 minutes.** The first full run of the gain step (``.ci/run`` in a fresh clone of
+  f00d617) was green but took 1338 s, against 20 minutes. Every whole-receiver run had become
+  about a quarter slower, and ngspice's statistics showed the same number of timepoints with
+  more device load time: the DAC's 26 per-bit low-gain gates alone cost about 3 s of a 42 s cal
+  run at tt. The second out switches now share one switch to ``out``, and the low-gain overload
+  runs at the end of the low-gain wake deck instead of in a deck of its own.
 - **A datasheet failure-path test passed for the wrong reason.** The first test of a missing
   supply folder also had the main table failing, so a generator that dropped the supply
   errors whenever the main table read well still passed. A second test now reads the main

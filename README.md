@@ -8,21 +8,43 @@ macro is powered down between laser bursts. After every wake-up, a SAR search in
 sets a 6-bit current DAC at the TIA input so that the differential output offset is nulled before
 the burst arrives.
 
+A close target returns an echo many times full scale. With the pin `gain_lo` high at the rise of
+`en`, the burst runs in low gain: the transimpedance is 12 dB lower and the receiver stays
+linear to 40 uA. The step is taken in the post-amplifier, the TIA's follower sinks rise and the
+DAC's range doubles, while the TIA keeps its feedback and input impedance. An input clamp holds
+`in` below 1.2 V under a 400 uA echo in both gains.
+
 The noise near the band edge is lowered by series inductive noise matching: an off-die 160 nH
 inductor between the 1 pF photodiode and the pad resonates with the diode capacitance near
 400 MHz (Ye Lu, "Design and Analysis of Low Noise Transimpedance Amplifiers for 10 Gb/s Optical
 Receivers", Chapter 4.4.2). Every bench that sees the input also runs with the inductor shorted.
 
 ```
-            bench (off-die)        |                       macro
+            bench (off-die)        |                          macro
+                                   |        lo: sinks x2.7           lo: gain -12 dB
  Ipd --+--- L 160n, Q 30 ---+ pad -+- in -> [TIA main] -out----> [post-amp] -outp/outn-> 2 x 150 fF
        |                    |      |   ^                          ^   |
      Cpd 1p             0.2 pF     |   |     [TIA dummy]-RC 1MHz--ref |
-                                   | [DAC 6b + clamp] <--dac[5:0]--+  v
-                                   |                       |   [preamp]->[StrongARM]-dec-+
-                                   |  [beta-multiplier bias] -> [core filter] -> core    |
-                                   |     [rx_ctrl: sequencer + SAR, clk 50 MHz] <--------+
+                                   |   +--[input clamp]               v
+                                   | [DAC 6b + clamp] <--dac[5:0]--+ [preamp]->[StrongARM]-dec-+
+                                   |   lo: range x2                |                           |
+                                   |  [beta-multiplier bias] -> [core filter] -> core          |
+                                   |     [rx_ctrl: sequencer + SAR, clk 50 MHz] <--------------+
+                                   |        ^ en   ^ gain_lo   lo -> core, post-amp, DAC
 ```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.7 to 1.9 V, and ground |
+| `in` | analog input | photodiode anode through the pad and the series inductor; light drives current into it |
+| `outp`, `outn` | analog output | differential output, rises with light; 150 fF on each side inside |
+| `clk` | digital input | 50 MHz; may run while `en` is low |
+| `rst_n` | digital input | chip reset, active low, asynchronous |
+| `en` | digital input | low powers the receiver down; a rising edge starts wake-up and calibration |
+| `gain_lo` | digital input | low gain for the next burst; taken once, with `on`, after the rise of `en`; must be steady for 60 ns after that rise |
+| `ready` | digital output | high once the offset search has ended |
 
 ## Results
 
@@ -112,18 +134,22 @@ are driven through 1 kohm with 200 ps edges.
 
 | bench | what it runs | figures |
 |---|---|---|
-| ac | AC from the photodiode current to outp - outn at code 32, inductor in place and shorted | `zt_dbohm` at 1 MHz, `bw_mhz` at the first -3 dB crossing, `peaking_db`, and the same with `_short` |
-| noise | `.noise` from 10 kHz to 250 MHz at code 40, inductor in place and shorted | `irn_na`, `irn_short_na`, `match_db` (density at 250 MHz, shorted over in place) |
-| loop | Middlebrook double injection between each follower output and its Rf | `pm_main_deg`, `pm_dummy_deg`, the smallest margin over every unity crossing |
-| step | 10 uA, 20 ns pulse with 200 ps edges | `overshoot_pct` of outp - outn over its settled pulse value |
+| ac | AC from the photodiode current to outp - outn at code 32, inductor in place and shorted, and in low gain | `zt_dbohm` at 1 MHz, `bw_mhz` at the first -3 dB crossing, `peaking_db`, the same with `_short` and with `_low`, and `gain_step_db` |
+| noise | `.noise` from 10 kHz to 250 MHz at code 40, inductor in place and shorted, and in low gain | `irn_na`, `irn_short_na`, `irn_low_na`, `match_db` (density at 250 MHz, shorted over in place) |
+| loop | Middlebrook double injection between each follower output and its Rf, the main loop in both gains; input impedance at `in` without the photodiode network | `pm_main_deg`, `pm_dummy_deg`, `pm_main_low_deg`, the smallest margin over every unity crossing; `zin_high_ohm`, `zin_low_ohm` at 398 MHz and `zin_ratio` |
+| step | 20 ns pulses with 200 ps edges: 10 uA in high gain, 40 and 4 uA in low gain | `overshoot_pct` and `overshoot_low_pct` of outp - outn over its settled pulse value, `linearity_low_db` (40 uA against ten times 4 uA) |
 | startup | `on` rising from a zero state, and a 10 us supply ramp with `on` high timed from vdd at 95% | `start_ns` to 5% of the final reference current, `settle_ns` to 0.3%, worst case |
 | pd | `en` low with the 50 MHz clock running into `rx_ctrl` as transistors in the kit's standard cells, synthesised from the RTL, dark and then with 18 uA of light | `idd_ua`, supply current of the receiver and the logic averaged over 0.5 us in the dark, the logic's share `idd_logic_ua`, and `in_light_v` under light |
-| dac | the DAC alone behind the bias block, code swept 0 to 63, `in` held at 0.62 V | `dac_sink_ua` at code 0, `dac_source_ua` at code 63, `dac_lsb_ua`, `dac_dnl_lsb`, `dac_min_step_ua`, the half unit, and the change of both full scales from 0.5 to 0.75 V |
+| dac | the DAC alone behind the bias block, code swept 0 to 63, `in` held at 0.62 V, in both gains | `dac_sink_ua` at code 0, `dac_source_ua` at code 63, `dac_lsb_ua`, `dac_dnl_lsb`, `dac_min_step_ua`, the half unit, the change of both full scales from 0.5 to 0.75 V, and the same with `_low` |
 | wake | power-down, wake-up, calibration and one 10 uA pulse, with `rx_ctrl` in Icarus through d_cosim | `wake_ns` (enable to within 5 mV of the calibrated output), `idd_ma`, `pulse_mv`, `code`, `ref_err_mv` 1 ns before `fast` falls, `ref_hold_mv` at the last strobe |
 | cal | the same sequence without light, 16 mismatch samples at every corner | `offset_mv` (mean over 100 ns from 200 ns after `ready`), `offset_raw_mv` (code 32 with the half-unit sink on, in the last 100 ns before the search) |
 | ambient | the wake sequence with 18 uA of DC photocurrent from time zero through 1.2 us of power-down, and the 10 uA pulse on top | `offset_mv`, `offset_raw_mv`, `wake_ns`, `pulse_mv`, `code`, `in_pd_v` (`in` at the end of power-down) |
-| overload | the wake sequence, then a 100 uA photodiode pulse of 20 ns with 200 ps edges (ten times full scale) | `recover_ns` (end of the pulse to within 5 mV of the calibrated output for good), `code_before`, `code_after`, `code_kept`, `peak_mv` and `undershoot_mv` against the calibrated output, `offset_mv` |
+| overload | the wake sequence, then a 100 uA photodiode pulse of 20 ns with 200 ps edges (ten times full scale) | `recover_ns` (end of the pulse to within 5 mV of the calibrated output for good), `code_before`, `code_after`, `code_kept`, `peak_mv` and `undershoot_mv` against the calibrated output, `in_peak_v`, `offset_mv` |
 | reenable | `en` rises, falls during the search while `cal` is high, and rises again 200 ns later, then one 10 uA pulse | `offset_mv`, `offset_raw_mv`, `wake_ns` from the second rising edge, `pulse_mv`, `code`, `off_ns` |
+| wake_low | the wake sequence in low gain and a 40 uA pulse, then `gain_lo` falls with `en` high, then a 400 uA, 20 ns pulse | `wake_low_ns`, `idd_low_ma`, `pulse_low_mv`, `offset_low_mv`, `held_offset_mv` and `held_code_kept` after the toggle, `recover_low_ns`, `in_peak_low_v`, `code_low_kept` |
+| cal_low | the cal sequence in low gain, 8 mismatch samples at every corner | `offset_low_mv`, `offset_raw_low_mv`, `code_low` |
+| ambient_low | the ambient sequence in low gain, with a 40 uA pulse on top | `offset_low_mv`, `offset_raw_low_mv`, `wake_low_ns`, `pulse_low_mv`, `code_low` |
+| supply | dark, code 32, both gains: supply to output from 1 kHz to 1 GHz, and 20 mV supply steps with 1 ns edges; no row holds it, and `make datasheet` runs it | `psr_1m_db`, `psr_100m_db`, `psr_peak_db`, `step_up_mv`, `step_down_mv`, and the same with `_low` |
 | core_ac | `signoff/rx_core.toml`: the drawn core alone, from the photodiode network to `out` with the post-amplifier as its load | `bw_mhz` |
 | model | `python3 -m model`: block simulations at the corner (operating points, block `.noise`, the DAC's currents and the comparator's offset over 12 fixed-seed mismatch draws), the fitted model of noise and offset, 5000 calibration bursts, and the transistors' `.noise` of the whole receiver to compare (`doc/model.rst`) | `noise_error_db`, the model's and the transistors' integrated noise, `offset_mean_mv`, `offset_sigma_mv`, `offset_within_pct`, `offset_3sigma_mv`, `comparator_sigma_mv`, `step_mv` |
 | logic | Icarus self-checking bench around a model of the receiver, and a reset test from unknown flops | `failures`, `reset_unknowns` |
