@@ -52,7 +52,14 @@ let tfrom = toverload + 20.2n
 let tto = 3.6u - 1n
 source bench/within.ctl
 let recover_low_ns = (tback - toverload - 20.2n)*1e9
+* A window outside the run gives 0 instead of failing, so the peak must also reach the level of
+* in at the start of the pulse.
+meas tran inrest find v(in) at=$&toverload
 meas tran inpeak max v(in) from=$&toverload to=3.6u
+if inpeak lt inrest
+  echo "Error: the peak of in lies below its level at the start of the pulse"
+  unlet inpeak
+end
 let swing = vdiff - vcal
 meas tran swingmax max swing from=$&toverload to=3.6u
 let tcode = 3.6u - 1n

@@ -118,11 +118,14 @@ PASS for both configurations and the same figures as the table (`make test` 1075
 
 ![rx_core layout](doc/rx_core_layout.png)
 
-`rx_core`, 111.9 um by 74.4 um, drawn by `layout/rx_core.tcl` on the kit's Magic device
+`rx_core`, 117.9 um by 74.4 um, drawn by `layout/rx_core.tcl` on the kit's Magic device
 generators (picture: `make layout-png`). The input pair is in the middle of the bottom row in a
 two-dimensional common centroid with dummies, inside its substrate ring, with the cascodes,
-followers and pfet sources above it as interdigitated pairs. The Rf and load resistors are
-interleaved with dummies on the left, and the 5 pF reference capacitor is on the right.
+followers and pfet sources above it as interdigitated pairs. The four follower sinks sit at the
+end of the follower row, the 60 uA pair in the middle and the low-gain pair outside them. The
+Rf and load resistors are interleaved with dummies on the left, and the 5 pF reference
+capacitor is on the right, with the `fast` and `lo` inverters above it. The post-amplifier,
+DAC and input clamp are simulated as their schematics.
 `doc/layout.rst` gives the floorplan, the matching and the extracted wiring on `in`, `out` and
 `fbm` against their budgets.
 
