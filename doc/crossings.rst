@@ -8,6 +8,10 @@ corners leave out the crossings where a fast process meets a low supply, a slow 
 one, the skewed processes, and passives that move against the transistors. We run each block's
 shortest bench at those crossings with ``make crossings``. It is not part of CI.
 
+The record below predates the gain step. ``make crossings`` was not run again after the
+low-gain devices, the input clamp and the post-amplifier change were added, and the low-gain
+rows have not been run at the crossings.
+
 Crossings
 ---------
 

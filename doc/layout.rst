@@ -212,22 +212,29 @@ can take about 150 fF more to ground. Any later change near the ``in`` tracks mu
 DRC, LVS and the core's own row
 -------------------------------
 
-``signoff run signoff/rx_core.toml -j 3`` (kind analog, corners tt, ss_hot and ff_hot copied
-from the locked corners) ended in SIGNOFF PASS:
+``signoff run signoff/rx_core.toml`` (kind analog, the four locked corners) ended in SIGNOFF
+PASS at commit 048f9a5:
 
 - drc: no errors in the kit's KLayout deck or in Magic's full rules. Density and antenna rules
   were not run.
-- lvs: 24 devices and 13 ports matched.
-- pex: 769.7 fF of wiring capacitance over all nets.
+- lvs: 30 devices and 14 ports matched.
+- pex: 797.2 fF of wiring capacitance over all nets.
+- area: 8768.8 um\ :sup:`2`.
 - spec: row ``core_bandwidth``, the -3 dB bandwidth from the photodiode network
   (``bench/frontend.spice``) to ``out`` with the bias, core filter, DAC and post-amplifier
-  schematics around the core (``bench/core_ac.sp``), gave 638.0 MHz at tt, 286.1 MHz at ss_hot
-  and 613.2 MHz at ff_hot, extracted, against at least 250 MHz.
+  schematics around the core (``bench/core_ac.sp``), gave 285.0 MHz at ss_cold and up to
+  647.1 MHz at the other corners, extracted, against at least 250 MHz. ss_cold was added to
+  this configuration with the gain step, since the whole receiver's bandwidth is lowest there.
+
+Before the gain step the same configuration gave 24 devices and 13 ports, 769.7 fF of wiring,
+and 638.0, 286.1 and 613.2 MHz at tt, ss_hot and ff_hot (commit 35ab9ac).
 
 Receiver figures on the extracted core
 --------------------------------------
 
-``signoff sim signoff/mazlit.toml BENCH --corner C``, one bench at one corner, gave:
+These figures come from the first drawn core (35ab9ac), before the gain step. The README's
+results table holds those of the last full run. ``signoff sim signoff/mazlit.toml BENCH
+--corner C``, one bench at one corner, gave:
 
 .. list-table::
    :header-rows: 1

@@ -8,6 +8,10 @@ the search starts from, the comparator offset and the DAC steps. We run the dark
 mismatch samples at tt with ``make mismatch``. It is not part of CI, where the offset row runs
 16 samples at each locked corner.
 
+The record below predates the gain step. ``make mismatch`` was not run again after the
+low-gain devices, the input clamp and the post-amplifier change were added. The full run holds
+the low-gain offset with 8 samples at each locked corner.
+
 Both benches print three figures:
 
 - ``offset_raw_mv``, the differential output at code 32 with the half-unit sink on, averaged
