@@ -76,7 +76,7 @@ the cascode and source on the drain (:math:`C_g'`).
      - follower, its header and sink
      - ``.noise`` into a held ``fbm``, and gm + gmbs + gds of the follower and sink
    * - :math:`S_{dac}`, :math:`C_{dac}`
-     - DAC at code 40 with its bias
+     - DAC at code 40 and the input clamp, with their bias
      - ``.noise`` and AC into a held ``in``
    * - :math:`S_{v,post}`
      - post-amplifier with its bias
@@ -182,7 +182,8 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/mazlit.toml model --corner C`` at commit
-6d78ca1, one corner at a time. The transistor figures are the ``.noise`` of the whole receiver
+6d78ca1, one corner at a time, before the gain step added the input clamp and changed the
+post-amplifier. The README's results table holds the model rows of the last full run. The transistor figures are the ``.noise`` of the whole receiver
 with the extracted ``rx_core`` and every other block as its schematic. All the other figures
 come from the model.
 
