@@ -530,8 +530,9 @@ the step in the post-amplifier instead, and the TIA keeps its Rf and loop in bot
   device, cascode and sinks keep their headroom over that swing, and the input device current
   changes by a quarter, so the TIA stays linear once the followers carry enough current.
 - Input impedance, loop and bandwidth are then those of high gain by construction. The
-  receiver benches print ``zin_ratio`` of 0.92 to 0.96 and a low-gain phase margin about 4 deg
-  above the high-gain one, because the followers carry more current.
+  full run of db5d789 gives ``zin_ratio`` of 0.91 to 0.94 and a low-gain phase margin 5 deg
+  above the high-gain one at the worst corner (55.6 against 50.3 deg), because the followers
+  carry more current.
 
 The DAC nulls the TIA offset through the same Rf in both states, so the low-gain range is not
 needed for the offset. It is doubled all the same, as the plan asks, and nulls up to about
@@ -600,13 +601,13 @@ toggle) print the peak of ``in``. The full run gives it in the README.
 Supply rejection
 ~~~~~~~~~~~~~~~~
 
-A 20 mV supply step with a 1 ns edge gives a differential glitch of 5.5 mV at tt and 6.8 mV at
-the slow corners in high gain, for about 2 ns, and 1.3 to 1.8 mV in low gain
-(``signoff sim signoff/mazlit.toml supply`` at 2190c6e, extracted core). The main TIA's
+A 20 mV supply step with a 1 ns edge gives a differential glitch of 5.6 mV at tt and up to
+7.0 mV at the slow corners in high gain, for about 2 ns, and 1.0 to 1.7 mV in low gain (supply
+bench on the extracted core, run by ``make datasheet`` at db5d789). The main TIA's
 ``out`` is held by its loop only up to the loop bandwidth, and above it follows the supply
 through its load resistor. The dummy's ``out`` does the same, but ``ref`` sees it only behind
 the 0.6 MHz filter, so the post-amplifier takes the step as a signal. The supply-to-output gain
-rises from -48 dB at 1 MHz to -4 dB near 1 GHz in high gain. A glitch of that size is a 1.5 uA
+rises from -42 to -48 dB at 1 MHz to -4 to -7 dB near 1 GHz in high gain. A glitch of that size is a 1.5 uA
 echo, 15% of full scale, so a supply droop when the laser fires can look like a near echo. No
 limit is set on it yet. A clean analog supply at the macro, or a reference filter with a
 supply-referred path at high frequency, would answer it.

@@ -51,68 +51,91 @@ Receivers", Chapter 4.4.2). Every bench that sees the input also runs with the i
 The datasheet for integrators is [doc/datasheet.rst](doc/datasheet.rst). It holds the pins, operating conditions,
 wake-up sequence, the electrical characteristics over the four corners and the main curves.
 
-Every figure below comes from the full `signoff run` of commit b11bae0 on 2026-12-22, made by
+Every figure below comes from the full `signoff run` of commit db5d789 on 2026-12-22, made by
 `.ci/run` in a fresh clone with an empty HOME. `signoff/mazlit.toml` and `signoff/rx_core.toml`
-were both SIGNOFF PASS, and `make test` took 754 s on 8 cores with exit 0. The corners are the
-four locked ones (tt 1.8 V 27 C, ss_cold 1.7 V -20 C, ss_hot 1.7 V 85 C, ff_hot 1.9 V 85 C,
-with the kit's resistor and capacitor corners). The last column says which netlist made the
-figure. "Extracted core" means that the run simulated the extracted `rx_core` from the drawn
-layout with every other block as its schematic. signoff prints these rows as "met on the
-schematic" because the other blocks of the same netlist are schematic, while the run's
-`cells.spice` holds the extracted core. Every row is met, and `signoff/pending` is empty.
+were both SIGNOFF PASS, and `make test` took 1069 s (17.8 minutes) on 8 cores with exit 0. The
+corners are the four locked ones (tt 1.8 V 27 C, ss_cold 1.7 V -20 C, ss_hot 1.7 V 85 C,
+ff_hot 1.9 V 85 C, with the kit's resistor and capacitor corners). The last column says which
+netlist made the figure. "Extracted core" means that the run simulated the extracted `rx_core`
+from the drawn layout with every other block as its schematic. signoff prints these rows as
+"met on the schematic" because the other blocks of the same netlist are schematic, while the
+run's `cells.spice` holds the extracted core. Every row is met, and `signoff/pending` is empty.
 
 | row | limit | worst | where | range over corners | netlist |
 |---|---|---|---|---|---|
-| transimpedance at 1 MHz | at least 66 dBohm | 71.5 dBohm | ff_hot | 71.5 to 74.4 | extracted core |
-| -3 dB bandwidth | at least 250 MHz | 279 MHz | ss_cold | 279 to 642 | extracted core |
-| input-referred noise, 10 kHz to 250 MHz | at most 100 nA rms | 54.6 nA rms | ss_hot | | extracted core |
-| offset after calibration, 16 mismatch samples a corner | within 6 mV | -3.42 mV | ff_hot sample 4 | -3.42 to 2.28 | extracted core |
+| transimpedance at 1 MHz | at least 66 dBohm | 71.2 dBohm | ff_hot | 71.2 to 74.7 | extracted core |
+| -3 dB bandwidth | at least 250 MHz | 278.3 MHz | ss_cold | 278.3 to 654.2 | extracted core |
+| input-referred noise, 10 kHz to 250 MHz | at most 100 nA rms | 53.0 nA rms | ss_hot |  | extracted core |
+| offset after calibration, 16 mismatch samples a corner | within 6 mV | 3.41 mV | ff_hot sample 6 | -2.32 to 3.41 | extracted core |
 | wake-up to within 5 mV | at most 2000 ns | 1490 ns | ss_hot | 1451 to 1490 | extracted core |
-| active supply current | at most 4.5 mA | 2.57 mA | tt | | extracted core |
-| power-down supply current, clock running, logic as standard cells | at most 3 uA | 0.110 uA | ff_hot | | extracted core, logic in cells |
-| pulse for 10 uA after calibration, typical | at least 20 mV | 42.6 mV | tt | | extracted core |
-| pulse for 10 uA after calibration | at least 20 mV | 37.0 mV | ff_hot | 37.0 to 51.5 | extracted core |
-| main TIA phase margin, -20 and 85 C | at least 45 deg | 50.9 deg | tt, -20 C | 50.9 to 59.0 | extracted core |
-| dummy TIA phase margin, -20 and 85 C | at least 45 deg | 60.6 deg | ff_hot, -20 C | 60.6 to 66.4 | extracted core |
-| bias start-up to 5% | at most 1000 ns | 340 ns | ss_hot | 222 to 340 | extracted core |
-| model against transistors, integrated noise | at most 1.5 dB | 0.113 dB | ss_hot | 0.043 to 0.113 | model and extracted core |
+| active supply current | at most 4.5 mA | 2.61 mA | tt |  | extracted core |
+| power-down supply current, clock running, logic as standard cells | at most 3 uA | 0.111 uA | ff_hot |  | extracted core, logic in cells |
+| pulse for 10 uA after calibration, typical | at least 20 mV | 45.4 mV | tt |  | extracted core |
+| pulse for 10 uA after calibration | at least 20 mV | 36.1 mV | ff_hot | 36.1 to 53.0 | extracted core |
+| main TIA phase margin, -20 and 85 C | at least 45 deg | 50.3 deg | tt temp=-20 | 50.3 to 58.6 | extracted core |
+| dummy TIA phase margin, -20 and 85 C | at least 45 deg | 59.4 deg | ff_hot temp=-20 | 59.4 to 65.5 | extracted core |
+| bias start-up to 5% | at most 1000 ns | 343.3 ns | ss_cold | 224.1 to 343.3 | extracted core |
+| model against transistors, integrated noise | at most 1.5 dB | 0.126 dB | ss_hot | 0.068 to 0.126 | model and extracted core |
 | DAC current from `in` at code 0 | at least 20 uA | 22.8 uA | ss_cold | 22.8 to 39.5 | schematic (bias and DAC) |
 | DAC current into `in` at code 63 | at least 19.4 uA | 22.0 uA | ss_cold | 22.0 to 38.0 | schematic (bias and DAC) |
-| smallest DAC step | at least 0.1 uA | 0.704 uA | ss_cold | 0.704 to 1.197 | schematic (bias and DAC) |
-| offset with 18 uA of ambient light | within 6 mV | -2.03 mV | tt | -2.03 to 0.23 | extracted core |
-| wake-up with 18 uA of ambient light | at most 2000 ns | 1490 ns | ss_hot | 1446 to 1490 | extracted core |
-| pulse on 18 uA of ambient light | at least 20 mV | 37.1 mV | ff_hot | 37.1 to 51.5 | extracted core |
-| recovery from a 100 uA, 20 ns pulse | at most 30 ns | 17.2 ns | ss_cold | 9.1 to 17.2 | extracted core |
-| code kept through the 100 uA pulse | kept | kept | | every corner | extracted core |
-| offset after a search cut short by `en` | within 6 mV | 1.73 mV | ss_cold | -1.21 to 1.73 | extracted core |
+| smallest DAC step | at least 0.1 uA | 0.704 uA | ss_cold | 0.704 to 1.20 | schematic (bias and DAC) |
+| offset with 18 uA of ambient light | within 6 mV | 1.94 mV | tt | -1.76 to 1.94 | extracted core |
+| wake-up with 18 uA of ambient light | at most 2000 ns | 1491 ns | ss_hot | 1446 to 1491 | extracted core |
+| pulse on 18 uA of ambient light | at least 20 mV | 36.1 mV | ff_hot | 36.1 to 53.1 | extracted core |
+| recovery from a 100 uA, 20 ns pulse | at most 30 ns | 12.6 ns | ss_hot | 7.54 to 12.6 | extracted core |
+| code kept through the 100 uA pulse | kept | kept |  | every corner | extracted core |
+| peak of `in` in the 100 uA pulse | below 1.2 V | 0.924 V | ss_cold | 0.78 to 0.924 | extracted core |
+| offset after a search cut short by `en` | within 6 mV | 1.70 mV | ss_cold | -1.37 to 1.70 | extracted core |
 | wake-up from the second rising edge of `en` | at most 2000 ns | 1480 ns | ss_hot | 1441 to 1480 | extracted core |
-| model offset after calibration, mean + 3 sigma over 5000 bursts | at most 6 mV | 5.21 mV | ss_hot | 3.86 to 5.21 | model |
-| core bandwidth to `out` (`signoff/rx_core.toml`) | at least 250 MHz | 286 MHz | ss_hot | 286 to 638 (tt, ss_hot, ff_hot) | extracted core |
+| model offset after calibration, mean + 3 sigma over 5000 bursts | at most 6 mV | 5.34 mV | ss_hot | 4.22 to 5.34 | model |
+| core bandwidth to `out` (`signoff/rx_core.toml`) | at least 250 MHz | 284 MHz | ss_cold | 284 to 647 | extracted core |
 | logic bench failures | 0 | 0 | RTL | | RTL in Icarus |
 | outputs unknown after reset | 0 | 0 | RTL | | RTL in Icarus |
-| flow setup slack, slow and fast, 5% derate | at least 0 ns | 13.06 ns | sky130hd | | routed logic |
-| flow hold slack, slow and fast, 5% derate | at least 0 ns | 0.102 ns | sky130hd | | routed logic |
+| flow setup slack, slow and fast, 5% derate | at least 0 ns | 12.93 ns | sky130hd | | routed logic |
+| flow hold slack, slow and fast, 5% derate | at least 0 ns | 0.095 ns | sky130hd | | routed logic |
 | routing and DRC violations of the flow | 0 | 0 | sky130hd | | routed logic |
-| noise matching at 250 MHz (stretch) | at least 1 dB | 1.78 dB | ss_hot | 1.78 to 2.04 | extracted core |
-| overshoot for a 10 uA pulse (stretch) | at most 10% | 5.7% | ff_hot | 4.0 to 5.7 | extracted core |
+| noise matching at 250 MHz (stretch) | at least 1 dB | 1.80 dB | ss_hot | 1.80 to 2.04 | extracted core |
+| overshoot for a 10 uA pulse (stretch) | at most 10% | 6.06% | ff_hot | 4.10 to 6.06 | extracted core |
+
+The low-gain state has rows of the project's own, held at the four corners by the same run:
+
+| row | limit | worst | where | range over corners | netlist |
+|---|---|---|---|---|---|
+| gain step, transimpedance at 1 MHz high minus low | 11 to 13 dB | 11.7 dB | ff_hot | 11.7 to 12.2 | extracted core |
+| low-gain -3 dB bandwidth | at least 250 MHz | 265.6 MHz | ss_cold | 265.6 to 640.0 | extracted core |
+| low-gain main TIA phase margin, -20 and 85 C | at least 45 deg | 55.6 deg | tt temp=-20 | 55.6 to 63.0 | extracted core |
+| low-gain input impedance over high-gain at 398 MHz | at least 0.9 | 0.91 | ss_cold temp=85 | 0.91 to 0.942 | extracted core |
+| low-gain overshoot for a 40 uA pulse | at most 10% | 8.62% | tt | 5.59 to 8.62 | extracted core |
+| low-gain pulse at 40 uA against ten times 4 uA | within 1 dB | 0.175 dB | ss_hot | -0.00445 to 0.175 | extracted core |
+| low-gain input-referred noise | at most 200 nA rms | 73.5 nA rms | ss_hot |  | extracted core |
+| low-gain offset after calibration, 8 mismatch samples a corner | within 6 mV | 2.43 mV | tt sample 6 | -1.04 to 2.43 | extracted core |
+| low-gain wake-up to within 5 mV | at most 2000 ns | 1488 ns | tt | 1448 to 1488 | extracted core |
+| offset after `gain_lo` falls with `en` high | within 6 mV | 1.08 mV | ss_cold | -0.675 to 1.08 | extracted core |
+| code kept after `gain_lo` falls with `en` high | kept | kept |  | every corner | extracted core |
+| low-gain offset with 18 uA of ambient light | within 6 mV | -0.73 mV | ss_hot | -0.73 to 0.7 | extracted core |
+| low-gain recovery from a 400 uA, 20 ns pulse | at most 30 ns | 8.47 ns | ss_hot | 7.85 to 8.47 | extracted core |
+| peak of `in` in the low-gain 400 uA pulse | below 1.2 V | 1.08 V | ss_hot | 1.01 to 1.08 | extracted core |
+| low-gain DAC current from `in` at code 0 | at least 40 uA | 45.6 uA | ss_cold | 45.6 to 78.9 | schematic (bias and DAC) |
+| low-gain DAC current into `in` at code 63 | at least 40 uA | 43.9 uA | ss_cold | 43.9 to 76.1 | schematic (bias and DAC) |
+| smallest low-gain DAC step | at least 0.1 uA | 1.41 uA | ss_cold | 1.41 to 2.39 | schematic (bias and DAC) |
 
 The drawn core is DRC clean in the kit's KLayout deck and in Magic's full rules and matches its
-schematic in LVS (24 devices, 13 ports). The four planted faults are caught in the same run:
+schematic in LVS (30 devices, 14 ports). The five planted faults are caught in the same run:
 
 | fault | slip | caught by |
 |---|---|---|
 | `dac_short_bit5` | bit 5 of the DAC drawn with 16 units | dac_monotonic, -1.89 uA at ff_hot |
-| `comparator_pair_minimum` | preamp input pair at minimum size | model_offset, 258 mV at ss_hot (fails at all four corners) |
+| `dac_low_sink_polarity` | the DAC's low-gain sink switched by `lob` instead of `lowon` | dac_sink_low, 22.8 uA at ss_cold (fails at all four corners) |
+| `comparator_pair_minimum` | preamp input pair at minimum size | model_offset, 261 mV at ss_hot (fails at all four corners) |
 | `layout_out_beside_in` | `out` routed beside `in` in the drawn core | bandwidth, 240 MHz at ss_cold |
-| `logic_ready_early` | `ready` raised with the last strobe, one cycle early | logic_bench, 472 failures |
+| `logic_ready_early` | `ready` raised with the last strobe, one cycle early | logic_bench, 512 failures |
 
-The release run, `signoff run signoff/mazlit.toml --release` in a fresh clone of commit
-cdb9eca (2026-12-22), gave SIGNOFF PASS with nothing open: lock 2 of 2, spec 29 of 29 and
-faults 4 of 4. Its figures are those of the table above to the printed digits. The commits
-after it change the README, the review notes and tests, the way the model bench assembles and
-runs its decks, and the datasheet generator, which now reads the curves from the full run
-instead of simulating them again. A `.ci/run` in a fresh clone of commit 02af022 with an empty HOME gave SIGNOFF
-PASS for both configurations and the same figures as the table (`make test` 1075 s, exit 0).
+Against the release before the gain step (commit cdb9eca), the bandwidth at ss_cold moved from
+279 to 278 MHz, mostly through the input clamp on `in`, and the main phase margin at tt and
+-20 C from 50.9 to 50.3 deg, through the low-gain sinks on `fbm`. The worst high-gain offset
+is 3.41 mV against 3.42 mV, and the model's offset row 5.34 mV against 5.21 mV (see the design
+notes on the post-amplifier pair). The supply bench, which no row holds, is run by
+`make datasheet`, and its figures are on the datasheet.
 
 ## Layout
 
@@ -195,10 +218,11 @@ and Python packages that are missing and runs `make test`, then prints `signoff/
 Two runs outside CI record the design beyond the locked corners. `make crossings` runs each
 block's shortest bench at ten crossings of process, supply, temperature and passives
 (`doc/crossings.rst`), and `make mismatch` runs the cal and ambient benches over 64 mismatch
-samples at tt (`doc/mismatch.rst`). Both take `JOBS=N` for the number of cores.
-`make datasheet RUN_NAME="..."` draws the plots and the characteristics table of
-`doc/datasheet.rst` from the full run in `build/signoff/mazlit`, whose ac, noise, wake and model
-benches write the curves.
+samples at tt (`doc/mismatch.rst`). Both take `JOBS=N` for the number of cores. Both records
+predate the gain step and were not run again for it. `make datasheet RUN_NAME="..."` draws the
+plots and the characteristics tables of `doc/datasheet.rst` from the full run in
+`build/signoff/mazlit`, whose ac, noise, wake and model benches write the curves, and from the
+supply bench, which it runs itself at the four corners into `build/supply`.
 
 ## Sign-off
 
