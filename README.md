@@ -137,6 +137,12 @@ is 3.41 mV against 3.42 mV, and the model's offset row 5.34 mV against 5.21 mV (
 notes on the post-amplifier pair). The supply bench, which no row holds, is run by
 `make datasheet`, and its figures are on the datasheet.
 
+The release run, `signoff run signoff/mazlit.toml --release` in a fresh clone of commit 50727a0
+(2026-12-22), gave SIGNOFF PASS with nothing open: lock 2 of 2, spec 47 of 47 and faults 5 of 5,
+with every figure equal to the table above. The commits from db5d789 to 50727a0 change only
+documents. `.ci/run` in the same clone, with an empty HOME, was green for both configurations,
+and `make test` took 1042 s (17.4 minutes) on 8 cores.
+
 ## Layout
 
 ![rx_core layout](doc/rx_core_layout.png)
