@@ -4,8 +4,8 @@ Supply rejection of the receiver in both gains, and its output for 20 mV supply 
 
 * SUPPLY AND CONTROLS
 * The supply steps up by 20 mV at 100 ns and back at 200 ns, each in 1 ns. fast is held high for
-* the first 15 ns so that ref starts settled, and the code is 32, the calibrated code of every
-* corner without mismatch.
+* the first 15 ns so that ref starts settled, and the code is 32, where the wake bench ends at
+* tt, ss_hot and ff_hot (33 at ss_cold).
 vsup vdd 0 dc {vdd} ac 1 pwl(0 {vdd} 100n {vdd} 101n {vdd+20m} 200n {vdd+20m} 201n {vdd})
 von son 0 {vdd}
 vfast sfast 0 pwl(0 {vdd} 15n {vdd} 15.2n 0)
@@ -37,7 +37,7 @@ set num_threads=1
 save outp outn outpl outnl
 
 * REJECTION
-* Supply to differential output, and the same referred to the input by the transimpedance
+* Supply to differential output in both gains
 ac dec 20 1k 1g
 let psr = db(v(outp) - v(outn))
 let psr_low = db(v(outpl) - v(outnl))
