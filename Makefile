@@ -5,7 +5,8 @@ SIGNOFF = signoff
 BUILD = build
 
 RTL_VVP = $(BUILD)/rtl/rx_ctrl.vvp
-LAYOUT_GDS = $(BUILD)/layout/rx_core.gds
+LAYOUT_CELLS = rx_core
+LAYOUT_GDS = $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 MAGIC = magic
 PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -35,17 +36,17 @@ $(CTRL_CELLS): $(CTRL_JSON) synth/cells_spice.py
 
 cells: $(CTRL_CELLS)
 
-# DRAWN CORE
+# DRAWN BLOCKS
 # Magic reports a script error only in its log, so the GDS is removed first and must exist after.
-$(LAYOUT_GDS): layout/rx_core.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p $(@D)
 	rm -f $@
-	LAYOUT_GDS=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/rx_core.tcl > $(@D)/magic.log 2>&1 < /dev/null
-	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
+	LAYOUT_GDS=$@ $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/$*.magic.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 $(@D)/$*.magic.log; exit 1; }
 
 layout: $(LAYOUT_GDS)
 
-# Picture of the drawn core for doc/layout.rst, drawn by KLayout's Python module; not part of CI.
+# Pictures of the drawn blocks for doc/layout.rst, drawn by KLayout's Python module; not part of CI.
 PYTHON_EXE ?= python3   # a Python that can import klayout
 layout-png: $(LAYOUT_GDS) layout/rx_core_png.py
 	$(PYTHON_EXE) layout/rx_core_png.py $(LAYOUT_GDS) doc/rx_core_layout.png
