@@ -5,7 +5,7 @@ SIGNOFF = signoff
 BUILD = build
 
 RTL_VVP = $(BUILD)/rtl/rx_ctrl.vvp
-LAYOUT_CELLS = rx_core
+LAYOUT_CELLS = rx_core corefilter postamp preamp
 LAYOUT_GDS = $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 MAGIC = magic
 PDK_ROOT ?= /opt/pdk
@@ -46,10 +46,12 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 
 layout: $(LAYOUT_GDS)
 
-# Pictures of the drawn blocks for doc/layout.rst, drawn by KLayout's Python module; not part of CI.
+# Pictures of the drawn core and of the floorplan with every drawn block, for doc/layout.rst;
+# drawn by KLayout's Python module, not part of CI.
 PYTHON_EXE ?= python3   # a Python that can import klayout
-layout-png: $(LAYOUT_GDS) layout/rx_core_png.py
-	$(PYTHON_EXE) layout/rx_core_png.py $(LAYOUT_GDS) doc/rx_core_layout.png
+layout-png: $(LAYOUT_GDS) layout/layout_png.py
+	$(PYTHON_EXE) layout/layout_png.py doc/rx_core_layout.png $(BUILD)/layout/rx_core.gds
+	$(PYTHON_EXE) layout/layout_png.py doc/floorplan.png $(LAYOUT_GDS) --floorplan
 
 # MAIN JOB
 # The whole receiver at typical through wake-up, calibration and one 10 uA pulse.

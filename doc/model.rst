@@ -162,7 +162,7 @@ With ``cal`` low after the search, the residual offset is
      - code 32 with ``cal`` high against ``cal`` low
    * - :math:`V_{cmp}`
      - comparator threshold
-     - ``comparator`` deck, 12 copies of preamp and latch with mismatch
+     - ``comparator`` deck, 24 copies of preamp and latch with mismatch
    * - :math:`e_{ref}(k)`
      - ``ref`` - ``dout`` at each strobe
      - transient of the extracted core after ``fast`` falls, strobes 11 + 2k clocks later
@@ -174,7 +174,8 @@ The comparator deck takes the preamp's own offset and gain from two operating po
 searches a window that spans +-24 mV at the latch input around that offset with eight
 bisection steps of one strobe each. A draw that ends at the edge of its window fails the
 bench. Every spread fitted to draws is taken at its upper 90% confidence bound (chi-square),
-because twelve draws can give a sample sigma 30% below the true one. The bursts use numpy's
+because twelve draws can give a sample sigma 30% below the true one. The comparator deck
+runs 24 copies, whose bound lies 25% above the sample sigma instead of 40% for twelve. The bursts use numpy's
 generator with seed 20261222, and the residuals are written to ``offsets_mv.txt`` in the run
 folder, one value a line in mV.
 

@@ -6,7 +6,7 @@ from scipy import stats
 from . import dac
 
 # A spread fitted to a few draws is taken at its upper 90% confidence bound, since twelve draws
-# can give a sample sigma 30% below the true one.
+# can give a sample sigma 30% below the true one and 24 draws one 20% below.
 CONFIDENCE = 0.9
 
 
