@@ -5,7 +5,7 @@ SIGNOFF = signoff
 BUILD = build
 
 RTL_VVP = $(BUILD)/rtl/rx_ctrl.vvp
-LAYOUT_CELLS = rx_core corefilter postamp preamp
+LAYOUT_CELLS = rx_core corefilter postamp preamp strongarm
 LAYOUT_GDS = $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 MAGIC = magic
 PDK_ROOT ?= /opt/pdk

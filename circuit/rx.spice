@@ -18,18 +18,21 @@ xpre vdd vss outp outn prep pren nbias cal preamp
 xlatch vdd vss prep pren strobe dec strongarm
 
 * WIRE LOADS
-* estimates at 0.1 fF/um of met1 and met2 over substrate, from the floorplan lengths between
-* blocks; the core's own wiring is in its extracted layout
+* Estimates at 0.1 fF/um of wire over substrate, from the lengths between the drawn blocks in
+* the floorplan of doc/layout.rst; the wiring inside each drawn block is in its extraction.
+* The DAC, bias and input clamp are not drawn yet, so their lines keep the first estimates.
 cwin in vss 8f
 cwclamp in vss 2f
-cwout out vss 6f
+cwout out vss 3f
 cwref ref vss 6f
 cwnb nbias vss 20f
 cwpb pbias vss 20f
 cwvc vcas vss 10f
-cwng ngate vss 10f
+cwng ngate vss 6f
 cwpg pgate vss 10f
-cwcg cgate vss 10f
+cwcg cgate vss 6f
+cwop outp vss 5f
+cwon outn vss 5f
 cwpp prep vss 3f
 cwpn pren vss 3f
 .ends rx_open

@@ -329,3 +329,46 @@ schematic of commit a98adb1 with the core changed as described, at the corner na
   supply folder also had the main table failing, so a generator that dropped the supply
   errors whenever the main table read well still passed. A second test now reads the main
   table well and requires exactly the one supply error, exit status 1 and no output.
+
+Drawn blocks
+------------
+
+These were met while the core filter, the post-amplifier, the preamplifier and the latch were
+drawn. The runs are each block's own ``signoff run signoff/BLOCK.toml``, or ``signoff sim`` on
+the receiver where named.
+
+- **MIM capacitors too close.** The first core filter placed its three 1 pF capacitors 25 um
+  apart and its via stacks 1.1 um below their bottom plates. The kit keeps a MIM 1.2 um
+  (KLayout, capm.2b_a) or 1.34 um (Magic, capm.11) from unrelated metal3. The capacitors now
+  stand 26 um apart and the vias 2 um below. The post-amplifier met the same rules with its
+  output via3 0.3 um below a bottom plate, and a bottom-plate strip 0.345 um from the other
+  capacitor's top plate on metal4 (met4.5b). Its capacitors now overlap their metal3 plates
+  and merge them.
+- **A figure lost between analyses.** The core filter's bench ran three AC analyses and printed
+  the three corners at the end. Each new analysis hides the vectors of the last, so every run
+  stopped with "no such variable". Each corner is now kept in a variable after its own analysis.
+- **Preamplifier outputs across the load bank.** With the load resistors beside the pair, both
+  output tracks crossed the bank to reach the edge, carried 23 to 24 fF each and 6.4 fF between
+  them, and the bandwidth at ss_hot fell from 95.1 MHz (schematic) to 82.0 MHz. The bank now
+  stands above the pair.
+- **Latch offset from the drawing.** The first latch passed DRC and LVS with 1.7 mV of built-in
+  offset, from 56 aF of imbalance on the latch nodes, 60 aF on the drains and 9 aF of extra
+  strobe coupling from the unmirrored SR latch, buffer and crossings within 8 um. +1 mV was
+  never decided at tt, ss_hot and ff_hot. See the layout notes for the fix.
+- **SR latch gate lines on the wrong stripes.** They first started on the transistor stripes,
+  which shorted ``dec`` to vss in LVS. They now start on the gate pads.
+- **Clamp drain over its gate pad.** The post-amplifier's first tail clamp ran its drain strap
+  past its own gate pad, which would have joined ``tgate`` to ``onb``. It was redrawn with the
+  gate contact at the bottom before the first build.
+- **Comparator draws reshuffled.** With the preamplifier drawn, the model's 12 fixed-seed
+  comparator draws fell on other devices. At ss_hot (``signoff sim ... model``) the comparator
+  came out at 0.56 +- 1.17 mV (mean and upper bound of sigma) instead of about 0 +- 0.84 mV,
+  and the model's offset row read 6.09 mV against at most 6 mV. Twelve draws put the bound
+  40% above the sample sigma, so the bound moved with the draws more than the design did. The
+  comparator deck now runs 24 draws (0.31 +- 0.93 mV, row 5.40 mV at the same corner).
+- **Planted comparator case no longer caught.** ``comparator_pair_minimum`` changed only the
+  schematic, which the model no longer simulates once the preamplifier is drawn. It now draws
+  and netlists the pair at l=0.15. In its first full run the ff_hot draws then ran past the
+  comparator deck's +-24 mV window at the latch input, the bench stopped, and signoff counted
+  a crash rather than a catch. The window is now +-48 mV with one more bisection step, so the
+  resolution is unchanged, and the case reads 16.3 mV at ff_hot.

@@ -1,12 +1,102 @@
-Layout of rx_core
-=================
+Layout
+======
 
-The core is drawn by ``layout/rx_core.tcl``, a Magic script that places the kit's own device
+Five blocks are drawn: the TIA core ``rx_core``, the bias filters ``corefilter``, the
+post-amplifier ``postamp``, the comparator preamplifier ``preamp`` and the StrongARM latch
+``strongarm``. Each has a Magic script of its own in ``layout/`` that places the kit's device
 generators (``magic::gencell_makecell`` on the ``sky130::*`` procedures) and wires them with
-painted rectangles. ``make layout`` runs it in batch and writes ``build/layout/rx_core.gds``,
-which ``make all`` builds and no commit holds. ``make layout-png`` redraws
-``doc/rx_core_layout.png`` from that GDS with ``layout/rx_core_png.py`` (KLayout's Python
-module).
+painted rectangles. The painting procedures that every script shares (tracks, columns, vias,
+taps, device placement and gate straps) are in ``layout/draw.tcl``. ``make layout`` runs the
+scripts in batch and writes ``build/layout/BLOCK.gds``, which ``make all`` builds and no commit
+holds. Every drawn block has its layout key in ``signoff/mazlit.toml``, so every bench of the
+receiver simulates it extracted (capacitance only), and a configuration
+``signoff/BLOCK.toml`` of kind analog with one row on the block alone at the four locked
+corners. The bias block, the DAC and the input clamp are still simulated as their schematics.
+
+``make layout-png`` draws ``doc/rx_core_layout.png`` and ``doc/floorplan.png`` with
+``layout/layout_png.py`` (KLayout's Python module).
+
+Macro floorplan
+---------------
+
+.. image:: floorplan.png
+   :width: 80%
+
+The blocks are placed as below, with the origin at the core's own origin. Nothing joins them
+yet. The floorplan fixes the lengths of the wires between blocks, from which
+``circuit/rx.spice`` estimates its wire loads at 0.1 fF/um, and ``layout/layout_png.py``
+places the blocks in the picture at these origins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Origin (um)
+     - Place
+   * - rx_core
+     - 117.9 x 74.4
+     - 0, 0
+     - middle
+   * - corefilter
+     - 77.2 x 41.9
+     - 17, -48
+     - below the core, filtered lines on its top edge; ``ngate`` lines up with the core's
+       ``ngate`` column
+   * - postamp
+     - 38.8 x 37.4
+     - 0.5, 75.4
+     - above the core, ``sig`` right above the core's ``out`` column
+   * - preamp
+     - 28.8 x 87.3
+     - 45, 75.4
+     - right of the post-amplifier, inputs on its left edge
+   * - strongarm
+     - 46.9 x 37.2
+     - 93, 98
+     - right of the preamplifier, inputs on its bottom edge
+
+.. list-table:: Wire loads of ``circuit/rx.spice`` between drawn blocks
+   :header-rows: 1
+
+   * - Net
+     - From, to
+     - Length (um)
+     - Load (fF)
+   * - out
+     - core ``out`` column top to ``sig``
+     - 29
+     - 3
+   * - ref
+     - core ``ref`` column to ``ref`` of the post-amplifier
+     - 57
+     - 6
+   * - ngate, cgate
+     - filter outputs to the core columns
+     - 52 and 58
+     - 6 each
+   * - pgate
+     - filter output to the core column
+     - 100
+     - 10
+   * - outp, outn
+     - post-amplifier top edge to preamplifier inputs, routed to equal length
+     - 54
+     - 5 each
+   * - prep, pren
+     - preamplifier outputs to latch inputs
+     - 20 and 28
+     - 3 each
+
+The lines from the bias block, the DAC and the clamp (``in``, ``nbias``, ``pbias``, ``vcas``)
+keep their first estimates, because those blocks are not drawn. The ``out`` estimate fell from
+6 to 3 fF, since the post-amplifier sits right above the core's ``out`` column, and the
+post-amplifier's own ``sig`` wiring (2.9 fF) is now in its extraction. ``out`` thus carries
+21.0 + 2.9 + 3 fF of wiring against the core's 25 fF budget plus the block-to-block wire,
+where the first estimate was 21.0 + 6 fF.
+
+TIA core (rx_core)
+------------------
 
 Unless stated otherwise, the figures below come from commit 35ab9ac, which added the follower
 headers, and later commits that changed only documents. The gain step added the low-gain
@@ -18,7 +108,7 @@ schematics of every other block. "Schematic" means the same bench run with ``--s
    :width: 100%
 
 Floorplan
----------
+~~~~~~~~~
 
 The cell is 117.9 um by 74.4 um since the gain step (111.9 um before). From bottom to top,
 the middle column holds:
@@ -50,7 +140,7 @@ bring the capacitor's top plate out to ``ref``. Substrate taps run beside the ca
 follower rows and join the ring, so the latch-up distance rules hold.
 
 Matching
---------
+~~~~~~~~
 
 Every device keeps its schematic size after LVS merges the parallel units.
 
@@ -104,7 +194,7 @@ about a sixth, the transimpedance at tt rose from 72.76 to 73.11 dBohm and the a
 ss_hot moved from 281 to 311 MHz. LVS still matched, because it compares the summed length.
 
 Ports
------
+~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +231,7 @@ estimates on ``in``, ``out`` and ``ref`` stay, because they stand for the wires 
 and the pad, the DAC and the post-amplifier, which the core's layout does not hold.
 
 Wiring on the sensitive nets
-----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The totals are summed from ``build/extracted/rx_core.spice`` (``signoff extract
 signoff/rx_core.toml`` at commit 552dbbc, which drew the low-gain sinks), counting every
@@ -210,7 +300,7 @@ can take about 150 fF more to ground. Any later change near the ``in`` tracks mu
 ``out`` and ``fbm`` away from them.
 
 DRC, LVS and the core's own row
--------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff run signoff/rx_core.toml`` (kind analog, the four locked corners) ended in SIGNOFF
 PASS at commit 048f9a5:
@@ -230,7 +320,7 @@ Before the gain step the same configuration gave 24 devices and 13 ports, 769.7 
 and 638.0, 286.1 and 613.2 MHz at tt, ss_hot and ff_hot (commit 35ab9ac).
 
 Receiver figures on the extracted core
---------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 These figures come from the first drawn core (35ab9ac), before the gain step. The README's
 results table holds those of the last full run. ``signoff sim signoff/mazlit.toml BENCH
@@ -316,7 +406,7 @@ before the DAC unit was raised by 8%. The full ``signoff run`` of commit 293b2b3
 bench on the extracted core at the four corners, and its figures are in the README.
 
 Layout fault
-------------
+~~~~~~~~~~~~
 
 ``tests/faults/layout_out_beside_in.patch`` moves the ``out`` column next to the ``in`` column
 and lays ``out`` straps in the three gate channels of the input pair, each beside an ``in``
@@ -328,3 +418,289 @@ In a copy of the project outside the repository, with the patch applied to the l
 35ab9ac and ``make layout`` run, DRC and LVS passed and the ac bench gave 242.1 MHz at ss_hot and 240.6 MHz at
 ss_cold, below the 250 MHz row. In the full ``signoff run`` of commit 293b2b3 the fault was
 caught at two of the four corners, with 240.3 MHz at ss_cold the lowest.
+
+Core filter (corefilter)
+------------------------
+
+``layout/corefilter.tcl`` draws the three 1 pF filters of ``nbias``, ``vcas`` and ``pbias``
+with their clamps in 77.2 um by 41.9 um. The three MIM capacitors stand in a row along the top
+edge, which faces the core, and the filtered lines leave there: ``cgate`` and ``ngate`` on
+metal4 from the top plates of their capacitors, ``pgate`` on metal3 from the bottom plate of
+its capacitor, whose top plate is on vdd. The three filter resistors lie across the block
+below the capacitors, turned by 90 degrees, with their inputs on the left edge (metal2) and
+their filtered ends together on the right. The two ``on`` inverters and the three clamps sit
+at the right end in one n row and one p row between a vss tap rail and a vdd tap rail. Each
+filtered track ends at its own clamp column, so no track crosses another net's column.
+
+Nothing here needs matching. The capacitors stand 26 um apart, because the kit keeps a MIM
+1.2 um (KLayout) or 1.34 um (Magic) from any other metal3, which the first placement at 25 um
+broke. The filtered lines carry about 50 fF of their own wiring each, mostly the capacitor
+plates' fringe, against their 1 pF.
+
+The row ``corefilter_corner`` of ``signoff/corefilter.toml`` holds the lowest -3 dB corner of
+the three filters, loaded by the core and input clamp schematics, at 1.5 MHz or more. A slower
+line is still settling when ``fast`` falls (``pgate`` at 0.7 MHz once left 2.2 mV at the last
+strobe, see the design notes). The run at the commit that drew the block gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ngate (MHz)
+     - pgate (MHz)
+     - cgate (MHz)
+   * - tt
+     - 2.61
+     - 3.47
+     - 2.88
+   * - ss_cold
+     - 2.19
+     - 3.10
+     - 2.40
+   * - ss_hot
+     - 2.08
+     - 2.99
+     - 2.28
+   * - ff_hot
+     - 3.17
+     - 3.93
+     - 3.54
+
+Post-amplifier (postamp)
+------------------------
+
+``layout/postamp.tcl`` draws the post-amplifier in 38.8 um by 37.4 um, mirror-symmetric about
+the pair's centre line apart from the tail filter, its clamp and the two control inverters at
+the right. From bottom to top:
+
+- the input pair inside a substrate ring, with the ``sig`` and ``ref`` gate tracks below it and
+  the output tracks above it,
+- the tail row: ``tailp``, one half of the degeneration switch, the degeneration resistor, the
+  other half of the switch, ``tailn``, with taps at both ends,
+- the two load resistors between dummies,
+- the two 150 fF MIM loads, with ``outp`` and ``outn`` leaving on metal4 at the top edge.
+
+``sig`` and ``ref`` enter on metal3 at the bottom edge, 2 um apart, and ``sig`` lines up with the
+core's ``out`` column. ``nbias``, ``on`` and ``lo`` enter on the right edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Drawn as
+     - Arrangement
+   * - xmsig, xmref (lvt w=14 nf=2)
+     - 4 units each, w=3.5 nf=1
+     - one row, dummy ABBABAAB dummy: common centroid, and the mirror image of every xmsig unit
+       is an xmref unit
+   * - xmtailp, xmtailn (w=80 nf=8)
+     - whole
+     - mirror-placed at the ends of the tail row
+   * - xmdegen (w=80 nf=8)
+     - two halves, nf=4 each
+     - either side of the whole degeneration resistor, stripes mirrored
+   * - xrloadp, xrloadn
+     - whole
+     - dummy, A, B, dummy; dummies on vdd
+   * - xcloadp, xcloadn
+     - whole
+     - same orientation, bottom plates merged, each top plate tapped at its centre by the same
+       metal4 tab
+   * - xrtfilt (l=50)
+     - two segments of l=25
+     - in series at the right edge
+
+The extracted wiring is 2.9 fF on ``sig`` and 2.7 fF on ``ref``, about half of it to vss.
+Neither input couples to the opposite output (0.02 fF at most). ``outp`` and ``outn`` carry
+20.5 and 20.7 fF, 11 fF of it to vss. The 3.5 um lvt fingers lower the pair's gm a little
+against the schematic's 7 um fingers, which takes 0.26 dB of gain at tt. A schematic with the
+pair written as the same four units gives the extracted gain. Units of 7 um would give up the
+mirror symmetry of ``sig`` and ``ref``, so we kept 3.5 um.
+
+The row ``postamp_bandwidth`` of ``signoff/postamp.toml`` holds the -3 dB bandwidth from
+``sig`` - ``ref`` to ``outp`` - ``outn`` in high gain at 1 GHz or more, the lowest of four
+cases: the comparator's preamplifier on or off on the outputs, and the inputs at 1.05 or 1.45 V
+through the 1.6 kohm that ``out`` presents near 1 GHz. A pole at 1 GHz costs 0.26 dB at
+250 MHz. In scratch runs at ss_cold that loaded the outputs until this figure reached 1 GHz,
+the core's bandwidth to the comparator fell from 282.5 to about 266 MHz, half its margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - postamp_bandwidth (MHz)
+     - gain (dB)
+   * - tt
+     - 1880
+     - -5.55
+   * - ss_cold
+     - 1666
+     - -5.24
+   * - ss_hot
+     - 1652
+     - -5.51
+   * - ff_hot
+     - 2124
+     - -6.16
+
+The bandwidth is 7 to 12% below the schematic's (1777 MHz at the worst corner), from the
+outputs' wiring.
+
+Comparator preamplifier (preamp)
+--------------------------------
+
+``layout/preamp.tcl`` draws the preamplifier in 28.8 um by 87.3 um. From bottom to top: the
+vss tap rail, the two enable inverters in their own n-well, the tail and the enable switch; the
+input pair inside a substrate ring; and the load bank of six vertical resistors. ``inp`` and
+``inn`` enter on the left edge (metal2), ``outp`` and ``outn`` leave on the right edge, and vdd,
+``on`` and ``nbias`` enter at the bottom. Every input wire is left of the pair and every output
+wire right of it, with the tail column between the two outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Drawn as
+     - Arrangement
+   * - xmin, xmip (w=60 l=1.2)
+     - 4 units each, w=15 nf=2
+     - two rows, ABBA over BAAB, a shorted nf=1 dummy at each row end, tap ring around; the
+       output tracks swap places between the rows, so both outputs are wired alike
+   * - xrn1, xrn2, xrp1, xrp2
+     - whole
+     - dummy, rn1, rp1, rp2, rn2, dummy (ABBA), dummies on vdd; both joints span the same length
+   * - xmt1 to xmt8
+     - one nf=8 device
+     - one row, with the enable switch and inverters at its left end
+
+The extracted wiring is 27.5 fF on ``inp`` and 26.8 fF on ``inn`` (8.7 fF between them, mostly
+inside the devices), 19.4 fF on ``outn`` and 19.1 fF on ``outp``. The crossed terms (``inp`` to
+``outp``, ``inn`` to ``outn``) are 0.55 fF. A first floorplan with the loads beside the pair ran
+the outputs across the whole bank, gave 23 to 24 fF a side and 82.0 MHz at ss_hot, and was
+redrawn with the bank above the pair.
+
+The row ``preamp_bandwidth`` of ``signoff/preamp.toml`` holds the -3 dB bandwidth from
+``inp`` - ``inn`` to ``outp`` - ``outn`` with the StrongARM latch on the outputs and the inputs
+driven through 131 ohm and 150 fF, at 65 MHz or more. Each trial code is strobed 20 ns after it
+is set. After about 5 ns for the DAC, TIA and post-amplifier, the outputs must recover from
+their full 0.96 V swing to a tenth of an LSB, about six time constants, so the time constant
+must stay below 2.5 ns. The 5 ns is an allocation and was not measured in the receiver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - extracted (MHz)
+     - schematic (MHz)
+   * - tt
+     - 107.7
+     - 121.6
+   * - ss_cold
+     - 94.4
+     - 105.1
+   * - ss_hot
+     - 86.5
+     - 95.1
+   * - ff_hot
+     - 120.0
+     - 136.2
+
+The gain is 17.7 to 18.2 dB.
+
+StrongARM latch (strongarm)
+---------------------------
+
+``layout/strongarm.tcl`` draws the latch and its SR latch in 46.9 um by 37.2 um, mirror-
+symmetric about the centre line x = 0. ``inp`` and ``inn`` enter on metal3 at the bottom edge at
+x = -3.37 and 3.37, ``clk`` on metal3 at the top edge on the centre line, and ``dec`` leaves on
+metal2 at the right edge. From bottom to top: the vss rail, the two tail units on the centre
+line, the input row, a tap row, the cross-coupled nfets with the inverter nfets, the band where
+the latch nodes cross, the pfet row (loads, precharge, inverter pfets), and the strobe buffer on
+the centre line. The SR latch sits at the right, 8.5 um clear of the latch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Drawn as
+     - Arrangement
+   * - xmin, xmip (w=32 l=1)
+     - 4 units each, w=8 nf=2
+     - one row, dummy ABBABAAB dummy: common centroid, the right half the left half mirrored
+   * - xmnn/xmnp, xmpn/xmpp, xmrn/xmrp, xmrsn/xmrsp, output inverters
+     - whole
+     - mirror pairs at -x and +x, the right device the left one flipped
+   * - xmtail, xmpc1, xmpc2, xmnc2
+     - xmtail and xmnc2 as two halves
+     - on the centre line
+   * - xmnc1
+     - whole
+     - the only device off the symmetry, 11 um from the latch
+
+The gate, drain and latch-node nets cross the centre line in mirrored Z shapes, one net of a
+pair on metal3 and its twin on metal2, each inside a static ring of vss or vdd. Small metal2
+trim stubs on ``inn``, ``drainn`` and ``latp`` even out what the extraction sees. The first
+complete drawing passed DRC and LVS but had 56 aF more on one latch node, 60 aF on one drain and
+9 aF more strobe coupling, which gave 1.7 mV of built-in offset, so +1 mV was never decided at
+tt, ss_hot and ff_hot. The extraction couples metal up to 8 um apart, and the unmirrored SR
+latch, the buffer routing and the crossing bridges were within that range. With the buffer
+mirrored, the SR latch moved away and the crossings caged and trimmed, the extracted twins
+agree within 2 aF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - fF
+     - Twin (fF)
+   * - latn
+     - 9.256
+     - 9.256 (latp)
+   * - drainp
+     - 10.959
+     - 10.959 (drainn)
+   * - inp
+     - 13.302
+     - 13.300 (inn)
+
+The trims are tuned to Magic's extraction of the kit's capacitance tables and must be tuned
+again if those change. The row would show it.
+
+The row ``latch_decide`` of ``signoff/strongarm.toml`` holds the decision time at 1.000 mV on
+the latch inputs, the worse of both signs, from the strobe's rising edge to ``dec`` at its final
+value, at 10 ns or less. The inputs come from the preamplifier and bias schematics, and ``dec``
+drives the controller's input inverter. The controller takes ``dec`` at the edge that drops the
+20 ns strobe. Its own path needs under 3 ns (12.93 ns of setup slack in the flow), and 10 ns
+leaves the rest for inputs near 0.1 mV, which took 11.2 ns at ss_cold. A decision still wrong
+when the strobe falls counts as 20 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - +1 mV (ns)
+     - -1 mV (ns)
+   * - tt
+     - 3.83
+     - 2.63
+   * - ss_cold
+     - 6.57
+     - 5.84
+   * - ss_hot
+     - 4.93
+     - 3.34
+   * - ff_hot
+     - 2.79
+     - 1.69
+
+The residual built-in offset is -0.13 to +0.01 mV over the corners. Mismatch is not simulated in
+this row. The comparator's offset under mismatch is in the model bench.
+
+Planted layout case in the latch
+--------------------------------
+
+``tests/faults/strongarm_latch_asymmetric.patch`` carries the ``latn`` strap in the pfet row
+1.33 um further out than its twin, past ``xmpn``. LVS still matches. It adds 0.29 fF to
+``latn`` (0.26 fF of it to vdd), which gives 3.3 to 9.5 mV of offset over the corners, and the
+row ``latch_decide`` then reads 20 ns ("no decision within 20 ns" at +1 mV) at all four corners.
+It is listed in ``signoff/strongarm.toml`` and caught in its full run.

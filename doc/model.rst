@@ -171,11 +171,13 @@ With ``cal`` low after the search, the residual offset is
      - the model's integrated input noise times :math:`Z_t`
 
 The comparator deck takes the preamp's own offset and gain from two operating points, then
-searches a window that spans +-24 mV at the latch input around that offset with eight
+searches a window that spans +-48 mV at the latch input around that offset with nine
 bisection steps of one strobe each. A draw that ends at the edge of its window fails the
 bench. Every spread fitted to draws is taken at its upper 90% confidence bound (chi-square),
 because twelve draws can give a sample sigma 30% below the true one. The comparator deck
-runs 24 copies, whose bound lies 25% above the sample sigma instead of 40% for twelve. The bursts use numpy's
+runs 24 copies, whose bound lies 25% above the sample sigma instead of 40% for twelve. The
+window was +-24 mV with eight steps until the preamplifier was drawn, and the planted case with
+the pair at l=0.15 then ran past it at ff_hot. The bursts use numpy's
 generator with seed 20261222, and the residuals are written to ``offsets_mv.txt`` in the run
 folder, one value a line in mV.
 

@@ -16,7 +16,7 @@ FLOORPLAN = {
     "corefilter": (17.0, -48.0),
     "postamp": (0.5, 75.4),
     "preamp": (45.0, 75.4),
-    "strongarm": (80.0, 75.4),
+    "strongarm": (93.0, 98.0),
 }
 
 # LAYER COLOURS

@@ -9,7 +9,7 @@ from . import netlist
 SWEEP = "dec 50 10k 250meg"
 CODE = 40
 COPIES = 16
-SEARCH_STEPS = 8
+SEARCH_STEPS = 9
 
 
 @dataclass
@@ -266,7 +266,7 @@ def dac_draws(setup: Setup, op: dict, copies: int = COPIES) -> Path:
 # The comparator's threshold is the largest term of the residual offset after the quantisation,
 # so it gets twice the draws of the other blocks, which narrows its confidence bound.
 COMPARATOR_COPIES = 24
-LATCH_WINDOW = 0.024      # V at the latch input, either side of the preamp's own offset
+LATCH_WINDOW = 0.048      # V at the latch input, either side of the preamp's own offset
 PROBE = 1e-3              # V, input step for the preamp gain
 
 
