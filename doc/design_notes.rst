@@ -545,7 +545,8 @@ Sizing
   A 1.26 kohm res_high_po joins the two sources, and an nfet_01v8 of w=80 shorts it while
   ``lo`` is low. The switch leaves about 20 ohm, 0.25 dB of high gain. The step is
   (1/gm + R/2) / (1/gm + Rsw/2). It follows gm R of the pair, and the beta-multiplier bias
-  holds gm R nearly constant over the corners, so the step stays within 11.7 to 12.2 dB.
+  holds gm R nearly constant over the corners, so the step stayed within 11.7 to 12.2 dB with
+  the core alone drawn, and within 11.5 to 12.0 dB with the post-amplifier drawn too.
 - **Post-amplifier pair.** The pair is nfet_01v8_lvt. With nfet_01v8 the tail node fell to
   0.16 V at ff_hot under the 0.3 V low-gain swing, and the pulse grew by 0.7 dB against ten
   times a 4 uA pulse. The lvt pair keeps the tail at 0.29 V or above. Its larger gm raised the
@@ -611,3 +612,71 @@ rises from -42 to -48 dB at 1 MHz to -4 to -7 dB near 1 GHz in high gain. A glit
 echo, 15% of full scale, so a supply droop when the laser fires can look like a near echo. No
 limit is set on it yet. A clean analog supply at the macro, or a reference filter with a
 supply-referred path at high frequency, would answer it.
+
+Drawn blocks
+------------
+
+The core filter, the post-amplifier, the comparator preamplifier and the StrongARM latch are
+drawn beside the core, and every bench of the receiver simulates all five extracted. Their
+schematics did not change. ``circuit/rx.spice`` keeps only the wires between blocks, from the
+floorplan in the layout notes, and the ``out`` estimate fell from 6 to 3 fF, because the
+post-amplifier now sits right above the core's ``out`` column and its own 2.9 fF of ``sig``
+wiring is in its extraction. The layout notes give each block's matching and its row.
+
+The full ``signoff run signoff/mazlit.toml`` of commit 312b8a8 met every row and caught every
+planted case. Against the last run with only the core drawn (db5d789), the rows below moved by
+more than their printed digits. Scratch configurations that extracted one new block at a time
+(``signoff sim`` of the startup and step benches) put the moves on their blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Core drawn (db5d789)
+     - Five blocks drawn (312b8a8)
+     - Cause
+   * - transimpedance, ff_hot
+     - 71.2 dBohm
+     - 71.1 dBohm
+     - post-amplifier pair drawn as 3.5 um lvt fingers, 0.26 dB less gain
+   * - pulse for 10 uA, tt
+     - 45.4 mV
+     - 44.1 mV
+     - the same
+   * - gain step, ff_hot
+     - 11.7 dB
+     - 11.5 dB
+     - the same fingers, whose lower gm shrinks the ratio of the degenerated to the shorted pair
+   * - low-gain bandwidth, ss_cold
+     - 265.6 MHz
+     - 271.0 MHz
+     - the extracted tails of the post-amplifier (39 fF each, 15.5 fF between them) across the
+       1.26 kohm degeneration lift the low-gain response near 1 GHz
+   * - low-gain overshoot, tt
+     - 8.62%
+     - 9.14%
+     - the same; 9.13% with the post-amplifier alone extracted, 8.53% with none of the new blocks
+   * - bias start-up, ss_cold
+     - 343.3 ns
+     - 354.1 ns
+     - the core filter's plates (about 50 fF on each filtered line), 9 ns; the post-amplifier, 3 ns
+   * - offset, 16 samples a corner
+     - -2.32 to 3.41 mV
+     - -3.21 to 3.09 mV
+     - other mismatch draws, since the extracted netlists hold other devices
+   * - low-gain offset, 8 samples a corner
+     - -1.04 to 2.43 mV
+     - -2.01 to 1.61 mV
+     - the same
+   * - model offset, mean + 3 sigma
+     - 5.34 mV (ss_hot)
+     - 5.75 mV (ff_hot)
+     - the comparator's draws fell on the drawn devices; 24 draws now give 0.07 +- 1.31 mV at
+       ff_hot, against 1.02 mV from 12 draws in the model notes' run
+       (6d78ca1)
+
+The model's offset row keeps only 0.25 mV of margin at ff_hot. Its comparator term is an upper
+90% bound from 24 draws, which moved with the draws by more than the design moved: the same
+preamplifier and latch gave a bound of 0.84 mV at ss_hot from 12 draws on the schematic and
+1.17 mV from 12 draws with the preamplifier drawn, and 0.93 mV from 24. The residual offset is
+the subject of the calibration-loop work that follows, whose comparator budget is 0.5 mV.

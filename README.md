@@ -51,112 +51,134 @@ Receivers", Chapter 4.4.2). Every bench that sees the input also runs with the i
 The datasheet for integrators is [doc/datasheet.rst](doc/datasheet.rst). It holds the pins, operating conditions,
 wake-up sequence, the electrical characteristics over the four corners and the main curves.
 
-Every figure below comes from the full `signoff run` of commit db5d789 on 2026-12-22, made by
-`.ci/run` in a fresh clone with an empty HOME. `signoff/mazlit.toml` and `signoff/rx_core.toml`
-were both SIGNOFF PASS, and `make test` took 1069 s (17.8 minutes) on 8 cores with exit 0. The
-corners are the four locked ones (tt 1.8 V 27 C, ss_cold 1.7 V -20 C, ss_hot 1.7 V 85 C,
-ff_hot 1.9 V 85 C, with the kit's resistor and capacitor corners). The last column says which
-netlist made the figure. "Extracted core" means that the run simulated the extracted `rx_core`
-from the drawn layout with every other block as its schematic. signoff prints these rows as
-"met on the schematic" because the other blocks of the same netlist are schematic, while the
-run's `cells.spice` holds the extracted core. Every row is met, and `signoff/pending` is empty.
+Every figure below comes from the full `signoff run signoff/mazlit.toml` of commit 312b8a8 on
+2026-12-22, SIGNOFF PASS with spec 47 of 47 and faults 5 of 5, and from the runs of the five
+block configurations at the same commit, each SIGNOFF PASS. The corners are the four locked
+ones (tt 1.8 V 27 C, ss_cold 1.7 V -20 C, ss_hot 1.7 V 85 C, ff_hot 1.9 V 85 C, with the kit's
+resistor and capacitor corners). The last column says which netlist made the figure. "Five
+blocks extracted" means that the run simulated the extracted core, core filter, post-amplifier,
+preamplifier and StrongARM latch from their drawn layouts, with the bias block, the DAC, the
+input clamp and the wires between blocks as schematic. signoff prints these rows as "met on
+the schematic" because those blocks of the same netlist are schematic, while the run's
+`cells.spice` holds the extracted ones. Every row is met, and `signoff/pending` is empty.
 
 | row | limit | worst | where | range over corners | netlist |
 |---|---|---|---|---|---|
-| transimpedance at 1 MHz | at least 66 dBohm | 71.2 dBohm | ff_hot | 71.2 to 74.7 | extracted core |
-| -3 dB bandwidth | at least 250 MHz | 278.3 MHz | ss_cold | 278.3 to 654.2 | extracted core |
-| input-referred noise, 10 kHz to 250 MHz | at most 100 nA rms | 53.0 nA rms | ss_hot |  | extracted core |
-| offset after calibration, 16 mismatch samples a corner | within 6 mV | 3.41 mV | ff_hot sample 6 | -2.32 to 3.41 | extracted core |
-| wake-up to within 5 mV | at most 2000 ns | 1490 ns | ss_hot | 1451 to 1490 | extracted core |
-| active supply current | at most 4.5 mA | 2.61 mA | tt |  | extracted core |
-| power-down supply current, clock running, logic as standard cells | at most 3 uA | 0.111 uA | ff_hot |  | extracted core, logic in cells |
-| pulse for 10 uA after calibration, typical | at least 20 mV | 45.4 mV | tt |  | extracted core |
-| pulse for 10 uA after calibration | at least 20 mV | 36.1 mV | ff_hot | 36.1 to 53.0 | extracted core |
-| main TIA phase margin, -20 and 85 C | at least 45 deg | 50.3 deg | tt temp=-20 | 50.3 to 58.6 | extracted core |
-| dummy TIA phase margin, -20 and 85 C | at least 45 deg | 59.4 deg | ff_hot temp=-20 | 59.4 to 65.5 | extracted core |
-| bias start-up to 5% | at most 1000 ns | 343.3 ns | ss_cold | 224.1 to 343.3 | extracted core |
-| model against transistors, integrated noise | at most 1.5 dB | 0.126 dB | ss_hot | 0.068 to 0.126 | model and extracted core |
+| transimpedance at 1 MHz | at least 66 dBohm | 71.1 dBohm | ff_hot | 71.1 to 74.5 | five blocks extracted |
+| -3 dB bandwidth | at least 250 MHz | 277.9 MHz | ss_cold | 277.9 to 652.3 | five blocks extracted |
+| input-referred noise, 10 kHz to 250 MHz | at most 100 nA rms | 53.0 nA rms | ss_hot |  | five blocks extracted |
+| offset after calibration, 16 mismatch samples a corner | within 6 mV | -3.21 mV | ff_hot sample 3 | -3.21 to 3.09 | five blocks extracted |
+| wake-up to within 5 mV | at most 2000 ns | 1490 ns | ss_hot | 1451 to 1490 | five blocks extracted |
+| active supply current | at most 4.5 mA | 2.61 mA | tt |  | five blocks extracted |
+| power-down supply current, clock running, logic as standard cells | at most 3 uA | 0.111 uA | ff_hot |  | five blocks extracted, logic in cells |
+| pulse for 10 uA after calibration, typical | at least 20 mV | 44.1 mV | tt |  | five blocks extracted |
+| pulse for 10 uA after calibration | at least 20 mV | 35.6 mV | ff_hot | 35.6 to 52.0 | five blocks extracted |
+| main TIA phase margin, -20 and 85 C | at least 45 deg | 50.2 deg | tt temp=-20 | 50.2 to 58.5 | five blocks extracted |
+| dummy TIA phase margin, -20 and 85 C | at least 45 deg | 59.3 deg | ff_hot temp=-20 | 59.3 to 65.4 | five blocks extracted |
+| bias start-up to 5% | at most 1000 ns | 354.1 ns | ss_cold | 234.9 to 354.1 | five blocks extracted |
+| model against transistors, integrated noise | at most 1.5 dB | 0.125 dB | ss_hot | 0.0666 to 0.125 | model and five blocks extracted |
 | DAC current from `in` at code 0 | at least 20 uA | 22.8 uA | ss_cold | 22.8 to 39.5 | schematic (bias and DAC) |
 | DAC current into `in` at code 63 | at least 19.4 uA | 22.0 uA | ss_cold | 22.0 to 38.0 | schematic (bias and DAC) |
 | smallest DAC step | at least 0.1 uA | 0.704 uA | ss_cold | 0.704 to 1.20 | schematic (bias and DAC) |
-| offset with 18 uA of ambient light | within 6 mV | 1.94 mV | tt | -1.76 to 1.94 | extracted core |
-| wake-up with 18 uA of ambient light | at most 2000 ns | 1491 ns | ss_hot | 1446 to 1491 | extracted core |
-| pulse on 18 uA of ambient light | at least 20 mV | 36.1 mV | ff_hot | 36.1 to 53.1 | extracted core |
-| recovery from a 100 uA, 20 ns pulse | at most 30 ns | 12.6 ns | ss_hot | 7.54 to 12.6 | extracted core |
-| code kept through the 100 uA pulse | kept | kept |  | every corner | extracted core |
-| peak of `in` in the 100 uA pulse | below 1.2 V | 0.924 V | ss_cold | 0.78 to 0.924 | extracted core |
-| offset after a search cut short by `en` | within 6 mV | 1.70 mV | ss_cold | -1.37 to 1.70 | extracted core |
-| wake-up from the second rising edge of `en` | at most 2000 ns | 1480 ns | ss_hot | 1441 to 1480 | extracted core |
-| model offset after calibration, mean + 3 sigma over 5000 bursts | at most 6 mV | 5.34 mV | ss_hot | 4.22 to 5.34 | model |
-| core bandwidth to `out` (`signoff/rx_core.toml`) | at least 250 MHz | 284 MHz | ss_cold | 284 to 647 | extracted core |
+| offset with 18 uA of ambient light | within 6 mV | 1.90 mV | tt | -1.74 to 1.90 | five blocks extracted |
+| wake-up with 18 uA of ambient light | at most 2000 ns | 1490 ns | ss_hot | 1446 to 1490 | five blocks extracted |
+| pulse on 18 uA of ambient light | at least 20 mV | 35.7 mV | ff_hot | 35.7 to 52.1 | five blocks extracted |
+| recovery from a 100 uA, 20 ns pulse | at most 30 ns | 12.6 ns | ss_hot | 7.53 to 12.6 | five blocks extracted |
+| code kept through the 100 uA pulse | kept | kept |  | every corner | five blocks extracted |
+| peak of `in` in the 100 uA pulse | below 1.2 V | 0.924 V | ss_cold | 0.78 to 0.924 | five blocks extracted |
+| offset after a search cut short by `en` | within 6 mV | 1.64 mV | ss_cold | -1.32 to 1.64 | five blocks extracted |
+| wake-up from the second rising edge of `en` | at most 2000 ns | 1480 ns | ss_hot | 1441 to 1480 | five blocks extracted |
+| model offset after calibration, mean + 3 sigma over 5000 bursts | at most 6 mV | 5.75 mV | ff_hot | 4.39 to 5.75 | model on five blocks extracted |
+| noise matching at 250 MHz (stretch) | at least 1 dB | 1.79 dB | ss_hot | 1.79 to 2.04 | five blocks extracted |
+| overshoot for a 10 uA pulse (stretch) | at most 10% | 6.05% | ff_hot | 4.05 to 6.05 | five blocks extracted |
 | logic bench failures | 0 | 0 | RTL | | RTL in Icarus |
 | outputs unknown after reset | 0 | 0 | RTL | | RTL in Icarus |
 | flow setup slack, slow and fast, 5% derate | at least 0 ns | 12.93 ns | sky130hd | | routed logic |
 | flow hold slack, slow and fast, 5% derate | at least 0 ns | 0.095 ns | sky130hd | | routed logic |
 | routing and DRC violations of the flow | 0 | 0 | sky130hd | | routed logic |
-| noise matching at 250 MHz (stretch) | at least 1 dB | 1.80 dB | ss_hot | 1.80 to 2.04 | extracted core |
-| overshoot for a 10 uA pulse (stretch) | at most 10% | 6.06% | ff_hot | 4.10 to 6.06 | extracted core |
 
 The low-gain state has rows of the project's own, held at the four corners by the same run:
 
 | row | limit | worst | where | range over corners | netlist |
 |---|---|---|---|---|---|
-| gain step, transimpedance at 1 MHz high minus low | 11 to 13 dB | 11.7 dB | ff_hot | 11.7 to 12.2 | extracted core |
-| low-gain -3 dB bandwidth | at least 250 MHz | 265.6 MHz | ss_cold | 265.6 to 640.0 | extracted core |
-| low-gain main TIA phase margin, -20 and 85 C | at least 45 deg | 55.6 deg | tt temp=-20 | 55.6 to 63.0 | extracted core |
-| low-gain input impedance over high-gain at 398 MHz | at least 0.9 | 0.91 | ss_cold temp=85 | 0.91 to 0.942 | extracted core |
-| low-gain overshoot for a 40 uA pulse | at most 10% | 8.62% | tt | 5.59 to 8.62 | extracted core |
-| low-gain pulse at 40 uA against ten times 4 uA | within 1 dB | 0.175 dB | ss_hot | -0.00445 to 0.175 | extracted core |
-| low-gain input-referred noise | at most 200 nA rms | 73.5 nA rms | ss_hot |  | extracted core |
-| low-gain offset after calibration, 8 mismatch samples a corner | within 6 mV | 2.43 mV | tt sample 6 | -1.04 to 2.43 | extracted core |
-| low-gain wake-up to within 5 mV | at most 2000 ns | 1488 ns | tt | 1448 to 1488 | extracted core |
-| offset after `gain_lo` falls with `en` high | within 6 mV | 1.08 mV | ss_cold | -0.675 to 1.08 | extracted core |
-| code kept after `gain_lo` falls with `en` high | kept | kept |  | every corner | extracted core |
-| low-gain offset with 18 uA of ambient light | within 6 mV | -0.73 mV | ss_hot | -0.73 to 0.7 | extracted core |
-| low-gain recovery from a 400 uA, 20 ns pulse | at most 30 ns | 8.47 ns | ss_hot | 7.85 to 8.47 | extracted core |
-| peak of `in` in the low-gain 400 uA pulse | below 1.2 V | 1.08 V | ss_hot | 1.01 to 1.08 | extracted core |
+| gain step, transimpedance at 1 MHz high minus low | 11 to 13 dB | 11.5 dB | ff_hot | 11.5 to 12.0 | five blocks extracted |
+| low-gain -3 dB bandwidth | at least 250 MHz | 271.0 MHz | ss_cold | 271.0 to 650.3 | five blocks extracted |
+| low-gain main TIA phase margin, -20 and 85 C | at least 45 deg | 55.6 deg | tt temp=-20 | 55.6 to 63.0 | five blocks extracted |
+| low-gain input impedance over high-gain at 398 MHz | at least 0.9 | 0.91 | ss_cold temp=85 | 0.91 to 0.942 | five blocks extracted |
+| low-gain overshoot for a 40 uA pulse | at most 10% | 9.14% | tt | 5.67 to 9.14 | five blocks extracted |
+| low-gain pulse at 40 uA against ten times 4 uA | within 1 dB | 0.17 dB | ss_hot | -0.0285 to 0.17 | five blocks extracted |
+| low-gain input-referred noise | at most 200 nA rms | 73.5 nA rms | ss_hot |  | five blocks extracted |
+| low-gain offset after calibration, 8 mismatch samples a corner | within 6 mV | -2.01 mV | ff_hot sample 7 | -2.01 to 1.61 | five blocks extracted |
+| low-gain wake-up to within 5 mV | at most 2000 ns | 1488 ns | tt | 1448 to 1488 | five blocks extracted |
+| offset after `gain_lo` falls with `en` high | within 6 mV | 1.07 mV | ss_cold | -0.669 to 1.07 | five blocks extracted |
+| code kept after `gain_lo` falls with `en` high | kept | kept |  | every corner | five blocks extracted |
+| low-gain offset with 18 uA of ambient light | within 6 mV | -0.718 mV | ss_hot | -0.718 to 0.712 | five blocks extracted |
+| low-gain recovery from a 400 uA, 20 ns pulse | at most 30 ns | 8.43 ns | ss_hot | 7.83 to 8.43 | five blocks extracted |
+| peak of `in` in the low-gain 400 uA pulse | below 1.2 V | 1.08 V | ss_hot | 1.01 to 1.08 | five blocks extracted |
 | low-gain DAC current from `in` at code 0 | at least 40 uA | 45.6 uA | ss_cold | 45.6 to 78.9 | schematic (bias and DAC) |
 | low-gain DAC current into `in` at code 63 | at least 40 uA | 43.9 uA | ss_cold | 43.9 to 76.1 | schematic (bias and DAC) |
 | smallest low-gain DAC step | at least 0.1 uA | 1.41 uA | ss_cold | 1.41 to 2.39 | schematic (bias and DAC) |
 
-The drawn core is DRC clean in the kit's KLayout deck and in Magic's full rules and matches its
-schematic in LVS (30 devices, 14 ports). The five planted faults are caught in the same run:
+Each drawn block has a configuration of its own with one row on the block alone, extracted, at
+the four corners. All five are DRC clean in the kit's KLayout deck and in Magic's full rules
+and match their schematics in LVS.
+
+| configuration | row | limit | worst | where | range over corners |
+|---|---|---|---|---|---|
+| `signoff/rx_core.toml` | core bandwidth to `out`, post-amplifier on `out` | at least 250 MHz | 284 MHz | ss_cold | 284 to 647 |
+| `signoff/corefilter.toml` | lowest corner of the `ngate`, `pgate` and `cgate` filters, core and clamp as load | at least 1.5 MHz | 2.08 MHz | ss_hot | 2.08 to 3.17 |
+| `signoff/postamp.toml` | post-amplifier bandwidth with its 150 fF loads and the preamplifier | at least 1000 MHz | 1652 MHz | ss_hot | 1652 to 2124 |
+| `signoff/preamp.toml` | preamplifier bandwidth into the StrongARM latch | at least 65 MHz | 86.5 MHz | ss_hot | 86.5 to 120 |
+| `signoff/strongarm.toml` | decision time at 1 mV, worse of both signs | at most 10 ns | 6.57 ns | ss_cold | 2.79 to 6.57 |
+
+The six planted faults are caught in the same runs:
 
 | fault | slip | caught by |
 |---|---|---|
 | `dac_short_bit5` | bit 5 of the DAC drawn with 16 units | dac_monotonic, -1.89 uA at ff_hot |
 | `dac_low_sink_polarity` | the DAC's low-gain sink switched by `lob` instead of `lowon` | dac_sink_low, 22.8 uA at ss_cold (fails at all four corners) |
-| `comparator_pair_minimum` | preamp input pair at minimum size | model_offset, 261 mV at ss_hot (fails at all four corners) |
-| `layout_out_beside_in` | `out` routed beside `in` in the drawn core | bandwidth, 240 MHz at ss_cold |
+| `comparator_pair_minimum` | preamp input pair drawn and netlisted at l=0.15 instead of 1.2 | model_offset, 15.1 mV at ff_hot (fails at all four corners) |
+| `layout_out_beside_in` | `out` routed beside `in` in the drawn core | bandwidth, 239 MHz at ss_cold |
 | `logic_ready_early` | `ready` raised with the last strobe, one cycle early | logic_bench, 512 failures |
+| `strongarm_latch_asymmetric` (`signoff/strongarm.toml`) | one latch node's strap carried 1.33 um past its twin's | latch_decide, 20 ns ("no decision") at all four corners |
 
-Against the release before the gain step (commit cdb9eca), the bandwidth at ss_cold moved from
-279 to 278 MHz, mostly through the input clamp on `in`, and the main phase margin at tt and
--20 C from 50.9 to 50.3 deg, through the low-gain sinks on `fbm`. The worst high-gain offset
-is 3.41 mV against 3.42 mV, and the model's offset row 5.34 mV against 5.21 mV (see the design
-notes on the post-amplifier pair). The supply bench, which no row holds, is run by
-`make datasheet`, and its figures are on the datasheet.
-
-The release run, `signoff run signoff/mazlit.toml --release` in a fresh clone of commit 50727a0
-(2026-12-22), gave SIGNOFF PASS with nothing open: lock 2 of 2, spec 47 of 47 and faults 5 of 5,
-with every figure equal to the table above. The commits from db5d789 to 50727a0 change only
-documents. `.ci/run` in the same clone, with an empty HOME, was green for both configurations,
-and `make test` took 1042 s (17.4 minutes) on 8 cores.
+Against the run with only the core drawn (commit db5d789), the post-amplifier's 3.5 um lvt
+fingers take 0.26 dB of gain, so the transimpedance at ff_hot moved from 71.2 to 71.1 dBohm,
+the typical pulse from 45.4 to 44.1 mV and the gain step from 11.7 to 11.5 dB. Its extracted
+tails lift the low-gain response, which raised the low-gain overshoot at tt from 8.62 to 9.14%
+and the low-gain bandwidth from 265.6 to 271.0 MHz. The model's offset row moved from 5.34 mV
+(ss_hot) to 5.75 mV (ff_hot), because the comparator's fixed-seed draws fell on other devices.
+The design notes ("Drawn blocks") give every row that moved and its cause. The supply bench,
+which no row holds, is run by `make datasheet`, and its figures on the datasheet come from its
+run at 312b8a8 beside the full run.
 
 ## Layout
 
+![floorplan of the drawn blocks](doc/floorplan.png)
+
+Five blocks are drawn, each by a short Magic script of its own in `layout/` on the kit's device
+generators (pictures: `make layout-png`). The floorplan above places them as the wire loads of
+`circuit/rx.spice` assume: the core filter below the core with its filtered lines on the edge
+that faces it, the post-amplifier right above the core's `out`, and the preamplifier and the
+StrongARM latch to its right. Nothing joins them yet.
+
+| block | script | size (um) | matching |
+|---|---|---|---|
+| `rx_core` | `layout/rx_core.tcl` | 117.9 x 74.4 | input pair in a two-dimensional common centroid with dummies inside its ring; cascodes, followers, sinks and pfet sources as interdigitated pairs; Rf and loads interleaved with dummies |
+| `corefilter` | `layout/corefilter.tcl` | 77.2 x 41.9 | none needed; three 1 pF MIMs in a row on the edge that faces the core |
+| `postamp` | `layout/postamp.tcl` | 38.8 x 37.4 | mirror-symmetric; pair ABBABAAB with dummies, loads between dummies, the two 150 fF MIMs alike |
+| `preamp` | `layout/preamp.tcl` | 28.8 x 87.3 | pair ABBA over BAAB with dummies in a ring, load segments ABBA with dummies, tail in one row |
+| `strongarm` | `layout/strongarm.tcl` | 46.9 x 37.2 | mirror-symmetric about the clock devices; pair ABBABAAB with dummies; latch twins within 2 aF extracted |
+
 ![rx_core layout](doc/rx_core_layout.png)
 
-`rx_core`, 117.9 um by 74.4 um, drawn by `layout/rx_core.tcl` on the kit's Magic device
-generators (picture: `make layout-png`). The input pair is in the middle of the bottom row in a
-two-dimensional common centroid with dummies, inside its substrate ring, with the cascodes,
-followers and pfet sources above it as interdigitated pairs. The four follower sinks sit at the
-end of the follower row, the 60 uA pair in the middle and the low-gain pair outside them. The
-Rf and load resistors are interleaved with dummies on the left, and the 5 pF reference
-capacitor is on the right, with the `fast` and `lo` inverters above it. The post-amplifier,
-DAC and input clamp are simulated as their schematics.
-`doc/layout.rst` gives the floorplan, the matching and the extracted wiring on `in`, `out` and
-`fbm` against their budgets.
+`rx_core` has its input pair in the middle of the bottom row, with the cascodes, followers and
+pfet sources above it. The four follower sinks sit at the end of the follower row, the 60 uA
+pair in the middle and the low-gain pair outside them. The Rf and load resistors are on the
+left, and the 5 pF reference capacitor is on the right, with the `fast` and `lo` inverters
+above it. The bias block, the DAC and the input clamp are simulated as their schematics.
+`doc/layout.rst` gives each block's floorplan, matching, extracted wiring and row, and the wire
+loads between blocks.
 
 ## Benches
 
@@ -183,6 +205,10 @@ are driven through 1 kohm with 200 ps edges.
 | ambient_low | the ambient sequence in low gain, with a 40 uA pulse on top | `offset_low_mv`, `offset_raw_low_mv`, `wake_low_ns`, `pulse_low_mv`, `code_low` |
 | supply | dark, code 32, both gains: supply to output from 1 kHz to 1 GHz, and 20 mV supply steps with 1 ns edges; no row holds it, and `make datasheet` runs it | `psr_1m_db`, `psr_100m_db`, `psr_peak_db`, `step_up_mv`, `step_down_mv`, and the same with `_low` |
 | core_ac | `signoff/rx_core.toml`: the drawn core alone, from the photodiode network to `out` with the post-amplifier as its load | `bw_mhz` |
+| corefilter_ac | `signoff/corefilter.toml`: the three bias filters, each driven through a 0 V probe on its bias line, with the core and input clamp as load | `ngate_mhz`, `pgate_mhz`, `cgate_mhz`, `slowest_mhz` |
+| postamp_ac | `signoff/postamp.toml`: the post-amplifier in high gain from `sig` - `ref` through 1.6 kohm each, the preamplifier and latch on its outputs, at 1.05 and 1.45 V and with the comparator on and off | `bw_mhz`, the lowest of the four, with the gain |
+| preamp_ac | `signoff/preamp.toml`: the preamplifier from inputs behind 131 ohm and 150 fF into the StrongARM latch | `gain_db`, `bw_mhz` |
+| strongarm_decide | `signoff/strongarm.toml`: one strobe at +1 and -1 mV on the latch inputs, driven by the preamplifier | `decide_ns`, the worse of both signs, and each sign |
 | model | `python3 -m model`: block simulations at the corner (operating points, block `.noise`, the DAC's currents and the comparator's offset over 12 fixed-seed mismatch draws), the fitted model of noise and offset, 5000 calibration bursts, and the transistors' `.noise` of the whole receiver to compare (`doc/model.rst`) | `noise_error_db`, the model's and the transistors' integrated noise, `offset_mean_mv`, `offset_sigma_mv`, `offset_within_pct`, `offset_3sigma_mv`, `comparator_sigma_mv`, `step_mv` |
 | logic | Icarus self-checking bench around a model of the receiver, and a reset test from unknown flops | `failures`, `reset_unknowns` |
 | flow | `flow/run.sh`: the stock OpenROAD flow on sky130hd to GDS, slack at the slow and fast libraries with a 5% derate, and the DRC of the routed block | `setup_slack_ns`, `hold_slack_ns`, `violations` |
@@ -217,7 +243,7 @@ The tests build everything from source and run `signoff run` on every configurat
 
 Both need [signoff](#sign-off), ngspice 45 with d_cosim (`ivlng.so`), Icarus Verilog, Yosys with
 its built-in `read_slang`, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`, which this
-machine provides. `make` draws the core with Magic into `build/layout/rx_core.gds` and
+machine provides. `make` draws the five blocks with Magic into `build/layout/` and
 synthesises `rx_ctrl` into `build/synth/rx_ctrl_cells.spice` before any bench runs. `.ci/run` installs the Debian
 and Python packages that are missing and runs `make test`, then prints `signoff/pending`.
 
@@ -242,12 +268,12 @@ item that failed stands in `signoff/pending` with its reason.
 | folder | contents |
 |---|---|
 | `circuit/` | one ngspice subcircuit per block, and `rx.spice` with the instances and the wire loads between blocks |
-| `layout/` | `rx_core.tcl`, the Magic script that draws the core, and the script of its picture |
+| `layout/` | one Magic script a drawn block, `draw.tcl` with the painting procedures they share, and the script of the pictures |
 | `rtl/` | `rx_ctrl.sv`, the sequencer and SAR |
 | `synth/` | the Yosys script that maps `rx_ctrl` into the kit's standard cells, and the writer of its transistor-level netlist |
 | `bench/` | ngspice decks, the input network and the co-simulation wrapper of the logic |
 | `model/` | the Python model of offsets and noise, run as the model bench |
-| `signoff/` | the configurations of the receiver and of the drawn core, the locked limits and the pending list |
+| `signoff/` | the configurations of the receiver and of each drawn block, the locked limits and the pending list |
 | `crossings/`, `mismatch/` | the configurations of the two runs outside CI |
 | `flow/` | the OpenROAD flow script for `rx_ctrl` on sky130hd |
 | `tests/` | known-answer tests of the measurement fragments, the model and the scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
