@@ -157,6 +157,7 @@ CI=true, was green: every configuration in `signoff/` was SIGNOFF PASS, every fi
 receiver equal to the tables above, and `make test` took 1262 s (21.0 minutes) on 8 cores with
 exit 0. The commits after 312b8a8 change only documents and `.ci/run`, which now gives Magic a
 scratch HOME because Magic crashes at start-up without one.
+
 The release run, `signoff run signoff/mazlit.toml --release` in the same clone, gave SIGNOFF
 PASS with nothing open: lock 2 of 2, spec 47 of 47 and faults 5 of 5, with every figure equal
 to the tables above.
