@@ -194,9 +194,4 @@ port vdd metal3 $x_vdd 14.0
 port vss metal1 30.0 $y_vss
 port on metal1 $x_inv1 [expr {$yn + 2.0}]
 
-# OUTPUT
-select top cell
-puts "corefilter bounding box (internal units): [box values]"
-file mkdir [file dirname $out_gds]
-gds write $out_gds
-quit -noprompt
+write_cell

@@ -208,3 +208,13 @@ proc port {name layer x y} {
     setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $name c $layer
 }
+
+# Write the top cell to out_gds and leave Magic.
+proc write_cell {} {
+    global cell_name out_gds
+    select top cell
+    puts "$cell_name bounding box (internal units): [box values]"
+    file mkdir [file dirname $out_gds]
+    gds write $out_gds
+    quit -noprompt
+}

@@ -310,9 +310,4 @@ port lo metal2 [expr {$right - 0.2}] 2.6
 port vdd metal3 $column(vdd) 16.0
 port vss metal3 $column(vssl) 16.0
 
-# OUTPUT
-select top cell
-puts "postamp bounding box (internal units): [box values]"
-file mkdir [file dirname $out_gds]
-gds write $out_gds
-quit -noprompt
+write_cell

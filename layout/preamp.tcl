@@ -244,9 +244,4 @@ port vss metal1 10.0 $rail_y
 port nbias metal3 $column(nbias) 0.5
 port on metal3 $column(on) 0.5
 
-# OUTPUT
-select top cell
-puts "preamp bounding box (internal units): [box values]"
-file mkdir [file dirname $out_gds]
-gds write $out_gds
-quit -noprompt
+write_cell

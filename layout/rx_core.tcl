@@ -456,9 +456,4 @@ port rfm metal1 4.0 [head rfa top]
 port fbd metal2 7.6 32.9
 port rfd metal1 7.0 [head rfb top]
 
-# OUTPUT
-select top cell
-puts "rx_core bounding box (internal units): [box values]"
-file mkdir [file dirname $out_gds]
-gds write $out_gds
-quit -noprompt
+write_cell

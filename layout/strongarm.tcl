@@ -479,9 +479,4 @@ port dec metal2 29.1 20.55
 port vdd metal1 [expr {-$x_out}] $y_ntap
 port vss metal1 -15.0 $y_rail
 
-# OUTPUT
-select top cell
-puts "strongarm bounding box (internal units): [box values]"
-file mkdir [file dirname $out_gds]
-gds write $out_gds
-quit -noprompt
+write_cell

@@ -264,7 +264,7 @@ def dac_draws(setup: Setup, op: dict, copies: int = COPIES) -> Path:
 
 
 # The comparator's threshold is the largest term of the residual offset after the quantisation,
-# so it gets twice the draws of the other blocks, which narrows its confidence bound.
+# so it gets more draws than the other blocks, which narrows its confidence bound.
 COMPARATOR_COPIES = 24
 LATCH_WINDOW = 0.048      # V at the latch input, either side of the preamp's own offset
 PROBE = 1e-3              # V, input step for the preamp gain
