@@ -157,12 +157,12 @@ CI=true, was green: every configuration in `signoff/` was SIGNOFF PASS, every fi
 receiver equal to the tables above, and `make test` took 1262 s (21.0 minutes) on 8 cores with
 exit 0. The same run on commit 8a35f82, whose layout scripts write the same GDS through one
 shared procedure, was green with the same figures but took 1582 s (26.4 minutes): the
-receiver's spec stage took 1049 s against 798 s, with the same benches and figures, so the
-machine ran slower, and CI does not stay under 25 minutes with margin. The commits after
+receiver's spec stage took 1049 s against 798 s, with the same benches and figures. We did not trace
+the difference further, and CI does not stay under 25 minutes with margin. The commits after
 312b8a8 change only documents, `.ci/run` and that procedure. `.ci/run` now gives Magic a
 scratch HOME because Magic crashes at start-up without one.
 
-The release run, `signoff run signoff/mazlit.toml --release` in the same clone, gave SIGNOFF
+The release run, `signoff run signoff/mazlit.toml --release` in the clone of 23da252, gave SIGNOFF
 PASS with nothing open: lock 2 of 2, spec 47 of 47 and faults 5 of 5, with every figure equal
 to the tables above.
 
