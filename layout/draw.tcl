@@ -51,6 +51,14 @@ proc tap {kind x1 y1 x2 y2} {
     sky130::mcon_draw
 }
 
+# Substrate ring of four p tap strips centred on the given edges.
+proc tap_ring {left bottom right top} {
+    tap p [expr {$left - 0.085}] [expr {$bottom - 0.085}] [expr {$right + 0.085}] [expr {$bottom + 0.085}]
+    tap p [expr {$left - 0.085}] [expr {$top - 0.085}] [expr {$right + 0.085}] [expr {$top + 0.085}]
+    tap p [expr {$left - 0.085}] [expr {$bottom - 0.085}] [expr {$left + 0.085}] [expr {$top + 0.085}]
+    tap p [expr {$right - 0.085}] [expr {$bottom - 0.085}] [expr {$right + 0.085}] [expr {$top + 0.085}]
+}
+
 # COLUMNS AND TRACKS
 # A column is a vertical metal3 line; its extent follows the tracks that reach it.
 array set column {}

@@ -108,10 +108,7 @@ set ring_left [expr {$x(0) - 1.09}]
 set ring_right [expr {$x([expr {$units - 1}]) + 1.09}]
 set ring_bottom 0.6
 set ring_top 8.4
-tap p [expr {$ring_left - 0.085}] [expr {$ring_bottom - 0.085}] [expr {$ring_right + 0.085}] [expr {$ring_bottom + 0.085}]
-tap p [expr {$ring_left - 0.085}] [expr {$ring_top - 0.085}] [expr {$ring_right + 0.085}] [expr {$ring_top + 0.085}]
-tap p [expr {$ring_left - 0.085}] [expr {$ring_bottom - 0.085}] [expr {$ring_left + 0.085}] [expr {$ring_top + 0.085}]
-tap p [expr {$ring_right - 0.085}] [expr {$ring_bottom - 0.085}] [expr {$ring_right + 0.085}] [expr {$ring_top + 0.085}]
+tap_ring $ring_left $ring_bottom $ring_right $ring_top
 foreach k [list 0 [expr {$units - 1}]] xr [list $ring_left $ring_right] {
     set xo [stripe in_$k [expr {$k == 0 ? 0 : 1}]]
     rect metal1 $xr [expr {$cy - 0.15}] $xo [expr {$cy + 0.15}]

@@ -112,10 +112,7 @@ foreach y {9.35 19.15 28.95} {track inn $y $x_first $x_last}
 # substrate ring, joined to the end units
 set ring_bottom 8.4
 set ring_top 30.5
-tap p [expr {$ring_left - 0.085}] [expr {$ring_bottom - 0.085}] [expr {$ring_right + 0.085}] [expr {$ring_bottom + 0.085}]
-tap p [expr {$ring_left - 0.085}] [expr {$ring_top - 0.085}] [expr {$ring_right + 0.085}] [expr {$ring_top + 0.085}]
-tap p [expr {$ring_left - 0.085}] [expr {$ring_bottom - 0.085}] [expr {$ring_left + 0.085}] [expr {$ring_top + 0.085}]
-tap p [expr {$ring_right - 0.085}] [expr {$ring_bottom - 0.085}] [expr {$ring_right + 0.085}] [expr {$ring_top + 0.085}]
+tap_ring $ring_left $ring_bottom $ring_right $ring_top
 foreach {cx db} $ends {
     set xr [expr {$cx < ($ring_left + $ring_right) / 2 ? $ring_left : $ring_right}]
     rect metal1 $xr [expr {$db - 0.39}] $cx $db

@@ -130,10 +130,7 @@ foreach y {14.45 26.75} {track din $y $x0 $x_right}
 # substrate ring
 set ring_bottom 0.6
 set ring_top 27.7
-tap p [expr {$ring_left - 0.085}] [expr {$ring_bottom - 0.085}] [expr {$ring_right + 0.085}] [expr {$ring_bottom + 0.085}]
-tap p [expr {$ring_left - 0.085}] [expr {$ring_top - 0.085}] [expr {$ring_right + 0.085}] [expr {$ring_top + 0.085}]
-tap p [expr {$ring_left - 0.085}] [expr {$ring_bottom - 0.085}] [expr {$ring_left + 0.085}] [expr {$ring_top + 0.085}]
-tap p [expr {$ring_right - 0.085}] [expr {$ring_bottom - 0.085}] [expr {$ring_right + 0.085}] [expr {$ring_top + 0.085}]
+tap_ring $ring_left $ring_bottom $ring_right $ring_top
 
 # CASCODES
 # ABABAB, one finger pair a unit, gates on cgate
