@@ -158,7 +158,8 @@ receiver equal to the tables above, and `make test` took 1262 s (21.0 minutes) o
 exit 0. The same run on commit 8a35f82, whose layout scripts write the same GDS through one
 shared procedure, was green with the same figures but took 1582 s (26.4 minutes): the
 receiver's spec stage took 1049 s against 798 s, with the same benches and figures. We did not trace
-the difference further, and CI does not stay under 25 minutes with margin. The commits after
+the difference further. A third run, on c2e36a8, was green with the same figures in 1513 s
+(25.2 minutes), so CI does not stay under 25 minutes with margin. The commits after
 312b8a8 change only documents, `.ci/run` and that procedure. `.ci/run` now gives Magic a
 scratch HOME because Magic crashes at start-up without one.
 
