@@ -5,7 +5,7 @@ SIGNOFF = signoff
 BUILD = build
 
 RTL_VVP = $(BUILD)/rtl/rx_ctrl.vvp
-LAYOUT_CELLS = rx_core corefilter postamp preamp strongarm
+LAYOUT_CELLS = rx_core corefilter postamp preamp strongarm loadsup
 LAYOUT_GDS = $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 MAGIC = magic
 PDK_ROOT ?= /opt/pdk
@@ -85,23 +85,32 @@ mismatch: all
 	  --out $(BUILD)/mismatch
 	$(PYTHON) bench/spread.py $(BUILD)/mismatch/spec cal ambient
 
+# Bandwidth in both gains and noise in high gain against the photodiode capacitance, 0.5 to 1.5 pF
+# with the 160 nH inductor, at the four corners, for doc/datasheet/photodiode.rst and its plot.
+# PHOTODIODE_RUN_NAME names the run in the table (for example PHOTODIODE_RUN_NAME="the photodiode
+# run of commit abc1234").
+PHOTODIODE_RUN = $(BUILD)/photodiode
+photodiode: $(LAYOUT_GDS)
+	@test -n "$(PHOTODIODE_RUN_NAME)" || { echo "photodiode: set PHOTODIODE_RUN_NAME to name the run"; exit 1; }
+	PIP_NO_CACHE_DIR=1 PIP_ROOT_USER_ACTION=ignore PIP_BREAK_SYSTEM_PACKAGES=1 \
+	  $(PYTHON) -m pip install --quiet numpy matplotlib
+	$(SIGNOFF) sim photodiode/mazlit.photodiode.toml photodiode --corner tt,ss_cold,ss_hot,ff_hot \
+	  -j $(JOBS) --out $(PHOTODIODE_RUN)
+	$(PYTHON) doc/photodiode.py $(PHOTODIODE_RUN)/spec doc/datasheet "$(PHOTODIODE_RUN_NAME)"
+
 # DATASHEET
-# Plots and the characteristics tables of doc/datasheet.rst. Most are read from a full signoff run
-# in SIGNOFF_RUN, whose ac, noise, wake and model benches write the curves. No row holds the
-# supply bench, so the full run does not run it, and it is run here at the four corners into
-# SUPPLY_RUN. RUN_NAME names the full run in the tables (for example RUN_NAME="the full run of
-# commit abc1234"). Not part of CI.
+# Plots and the characteristics tables of doc/datasheet.rst, read from a full signoff run in
+# SIGNOFF_RUN, whose ac, noise, supply, wake and model benches write the curves. RUN_NAME names the
+# full run in the tables (for example RUN_NAME="the full run of commit abc1234"). Not part of CI.
 SIGNOFF_RUN ?= $(BUILD)/signoff/mazlit
-SUPPLY_RUN = $(BUILD)/supply
 datasheet: $(LAYOUT_GDS)
 	@test -n "$(RUN_NAME)" || { echo "datasheet: set RUN_NAME to the full run in $(SIGNOFF_RUN)"; exit 1; }
 	PIP_NO_CACHE_DIR=1 PIP_ROOT_USER_ACTION=ignore PIP_BREAK_SYSTEM_PACKAGES=1 \
 	  $(PYTHON) -m pip install --quiet numpy matplotlib
-	$(SIGNOFF) sim signoff/mazlit.toml supply --corner tt,ss_cold,ss_hot,ff_hot -j 4 --out $(SUPPLY_RUN)
-	$(PYTHON) doc/datasheet.py $(SIGNOFF_RUN)/spec $(SUPPLY_RUN)/spec "$(RUN_NAME)" doc/datasheet
+	$(PYTHON) doc/datasheet.py $(SIGNOFF_RUN)/spec $(SIGNOFF_RUN)/spec "$(RUN_NAME)" doc/datasheet
 
 clean:
 	rm -rf $(BUILD)
 
 .DELETE_ON_ERROR:
-.PHONY: all cells layout layout-png demo check test crossings mismatch datasheet clean
+.PHONY: all cells layout layout-png demo check test crossings mismatch photodiode datasheet clean

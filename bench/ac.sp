@@ -1,4 +1,4 @@
-Transimpedance from photodiode current to differential output in both gains, inductor in place and shorted
+Transimpedance from photodiode current to differential output in both gains, inductor in place and shorted, photodiode of 1, 0.8 and 1.2 pF
 .include ../circuit/rx.spice
 .include frontend.spice
 
@@ -33,6 +33,20 @@ ipdl 0 anodel dc 0 ac 1
 xfel anodel inl frontend
 xrxl vdd 0 inl outpl outnl on cal fast lolow strobe d5 d4 d3 d2 d1 d0 decl rx
 
+* PHOTODIODE RANGE, BOTH GAINS, INDUCTOR IN PLACE
+ipd08 0 anode08 dc 0 ac 1
+xfe08 anode08 in08 frontend cdiode=0.8p
+xrx08 vdd 0 in08 outp08 outn08 on cal fast lo strobe d5 d4 d3 d2 d1 d0 dec08 rx
+ipd12 0 anode12 dc 0 ac 1
+xfe12 anode12 in12 frontend cdiode=1.2p
+xrx12 vdd 0 in12 outp12 outn12 on cal fast lo strobe d5 d4 d3 d2 d1 d0 dec12 rx
+ipdl08 0 anodel08 dc 0 ac 1
+xfel08 anodel08 inl08 frontend cdiode=0.8p
+xrxl08 vdd 0 inl08 outpl08 outnl08 on cal fast lolow strobe d5 d4 d3 d2 d1 d0 decl08 rx
+ipdl12 0 anodel12 dc 0 ac 1
+xfel12 anodel12 inl12 frontend cdiode=1.2p
+xrxl12 vdd 0 inl12 outpl12 outnl12 on cal fast lolow strobe d5 d4 d3 d2 d1 d0 decl12 rx
+
 * RECEIVER WITH INDUCTOR SHORTED
 ipds 0 anodes dc 0 ac 1
 xfes anodes ins frontend_short
@@ -40,7 +54,7 @@ xrxs vdd 0 ins outps outns on cal fast lo strobe d5 d4 d3 d2 d1 d0 decs rx
 
 .control
 set num_threads=1
-save outp outn outps outns outpl outnl
+save outp outn outps outns outpl outnl outp08 outn08 outp12 outn12 outpl08 outnl08 outpl12 outnl12
 ac dec 100 100k 10g
 
 * CURVES FOR THE DATASHEET
@@ -71,6 +85,24 @@ let bw_low_mhz = cutoff / 1e6
 let peaking_low_db = peaking
 let gain_step_db = zt_dbohm - zt_low_dbohm
 
+* PHOTODIODE RANGE
+let gain = v(outp08) - v(outn08)
+source bench/bandwidth.ctl
+let bw_08p_mhz = cutoff / 1e6
+let peaking_08p_db = peaking
+let gain = v(outp12) - v(outn12)
+source bench/bandwidth.ctl
+let bw_12p_mhz = cutoff / 1e6
+let peaking_12p_db = peaking
+let gain = v(outpl08) - v(outnl08)
+source bench/bandwidth.ctl
+let bw_low_08p_mhz = cutoff / 1e6
+let peaking_low_08p_db = peaking
+let gain = v(outpl12) - v(outnl12)
+source bench/bandwidth.ctl
+let bw_low_12p_mhz = cutoff / 1e6
+let peaking_low_12p_db = peaking
+
 echo "zt_dbohm = $&zt_dbohm"
 echo "bw_mhz = $&bw_mhz"
 echo "peaking_db = $&peaking_db"
@@ -81,5 +113,13 @@ echo "zt_low_dbohm = $&zt_low_dbohm"
 echo "bw_low_mhz = $&bw_low_mhz"
 echo "peaking_low_db = $&peaking_low_db"
 echo "gain_step_db = $&gain_step_db"
+echo "bw_08p_mhz = $&bw_08p_mhz"
+echo "bw_12p_mhz = $&bw_12p_mhz"
+echo "bw_low_08p_mhz = $&bw_low_08p_mhz"
+echo "bw_low_12p_mhz = $&bw_low_12p_mhz"
+echo "peaking_08p_db = $&peaking_08p_db"
+echo "peaking_12p_db = $&peaking_12p_db"
+echo "peaking_low_08p_db = $&peaking_low_08p_db"
+echo "peaking_low_12p_db = $&peaking_low_12p_db"
 .endc
 .end

@@ -25,7 +25,10 @@ rd0 slow d0 1k
 * The feedback loops close on the top-level wires fbm-rfm and fbd-rfd, as in rx.
 ipd 0 anode dc 0 ac 1
 xfe anode in frontend
-xcore vdd 0 in out ref ngate pgate cgate fast lo fb fb fbdummy fbdummy rx_core
+* stand-in for the load supply filter that will feed vddl
+rvddl vdd vddl 200
+cvddl vddl 0 40p
+xcore vdd 0 in out ref ngate pgate cgate fast lo fb fb fbdummy fbdummy vddl rx_core
 xfilt vdd 0 on nbias pbias vcas ngate pgate cgate corefilter
 xbias vdd 0 on nbias pbias vcas bias
 xdac vdd 0 in pbias nbias on cal lo d5 d4 d3 d2 d1 d0 dac

@@ -19,7 +19,10 @@ vpn nbias nbias_in dc 0 ac {an}
 vpp pbias pbias_in dc 0 ac {ap}
 vpc vcas vcas_in dc 0 ac {ac_}
 xfilt vdd 0 on nbias_in pbias_in vcas_in ngate pgate cgate corefilter
-xcore vdd 0 in out ref ngate pgate cgate fast lo fb fb fbdummy fbdummy rx_core
+* stand-in for the load supply filter that will feed vddl
+rvddl vdd vddl 200
+cvddl vddl 0 40p
+xcore vdd 0 in out ref ngate pgate cgate fast lo fb fb fbdummy fbdummy vddl rx_core
 xclamp vdd 0 in pgate ngate inclamp
 
 .param an=1 ap=0 ac_=0

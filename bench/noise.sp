@@ -1,4 +1,4 @@
-Input-referred noise current of the receiver in both gains, inductor in place and shorted, DAC at code 40
+Input-referred noise current of the receiver in both gains, inductor in place and shorted, DAC at code 40, photodiode of 1 and 1.2 pF
 .include ../circuit/rx.spice
 .include frontend.spice
 
@@ -30,6 +30,11 @@ ipdl 0 anodel dc 0 ac 1
 xfel anodel inl frontend
 xrxl vdd 0 inl outpl outnl on cal fast lolow strobe d5 d4 d3 d2 d1 d0 decl rx
 
+* PHOTODIODE OF 1.2 PF WITH INDUCTOR
+ipd12 0 anode12 dc 0 ac 1
+xfe12 anode12 in12 frontend cdiode=1.2p
+xrx12 vdd 0 in12 outp12 outn12 on cal fast lo strobe d5 d4 d3 d2 d1 d0 dec12 rx
+
 * RECEIVER WITH INDUCTOR SHORTED
 ipds 0 anodes dc 0 ac 1
 xfes anodes ins frontend_short
@@ -48,6 +53,9 @@ set irn_short = "$&total"
 noise v(outpl,outnl) ipdl dec 50 10k 250meg
 let total = inoise_total * 1e9
 set irn_low = "$&total"
+noise v(outp12,outn12) ipd12 dec 50 10k 250meg
+let total = inoise_total * 1e9
+set irn_12p = "$&total"
 
 * DENSITY CURVES FOR THE DATASHEET
 setplot noise3
@@ -67,6 +75,7 @@ let match = 20 * log10($top_short / $top)
 echo "irn_na = $irn"
 echo "irn_short_na = $irn_short"
 echo "irn_low_na = $irn_low"
+echo "irn_12p_na = $irn_12p"
 echo "match_db = $&match"
 .endc
 .end

@@ -1,4 +1,4 @@
-Differential output for photodiode pulses of 20 ns with 200 ps edges, 10 uA in high gain, 40 and 4 uA in low gain
+Differential output for photodiode pulses of 20 ns with 200 ps edges, 10 uA in high gain, 40 and 4 uA in low gain, photodiode of 1 and 0.8 pF
 .include ../circuit/rx.spice
 .include frontend.spice
 
@@ -35,9 +35,17 @@ ipdt 0 anodet pulse(0 4u 30n 200p 200p 20n 200n)
 xfet anodet int frontend
 xrxt vdd 0 int outpt outnt on cal fast lolow strobe d5 d4 d3 d2 d1 d0 dect rx
 
+* PHOTODIODE OF 0.8 PF, 10 UA IN HIGH GAIN AND 40 UA IN LOW GAIN
+ipd08 0 anode08 pulse(0 10u 30n 200p 200p 20n 200n)
+xfe08 anode08 in08 frontend cdiode=0.8p
+xrx08 vdd 0 in08 outp08 outn08 on cal fast lo strobe d5 d4 d3 d2 d1 d0 dec08 rx
+ipdf08 0 anodef08 pulse(0 40u 30n 200p 200p 20n 200n)
+xfef08 anodef08 inf08 frontend cdiode=0.8p
+xrxf08 vdd 0 inf08 outpf08 outnf08 on cal fast lolow strobe d5 d4 d3 d2 d1 d0 decf08 rx
+
 .control
 set num_threads=1
-save outp outn outpf outnf outpt outnt
+save outp outn outpf outnf outpt outnt outp08 outn08 outpf08 outnf08
 tran 5p 60n 0 20p
 
 let response = v(outp) - v(outn)
@@ -62,10 +70,24 @@ let tenth = settled - base
 let settled_low_mv = 1000 * full
 let linearity_low_db = 20 * log10(full / (10 * tenth))
 
+* PHOTODIODE OF 0.8 PF
+let response = v(outp08) - v(outn08)
+let tonset = 30n
+let tend = 50n
+source bench/overshoot.ctl
+let overshoot_08p_pct = overshoot
+let response = v(outpf08) - v(outnf08)
+let tonset = 30n
+let tend = 50n
+source bench/overshoot.ctl
+let overshoot_low_08p_pct = overshoot
+
 echo "overshoot_pct = $&overshoot_pct"
 echo "settled_mv = $&settled_mv"
 echo "overshoot_low_pct = $&overshoot_low_pct"
 echo "settled_low_mv = $&settled_low_mv"
 echo "linearity_low_db = $&linearity_low_db"
+echo "overshoot_08p_pct = $&overshoot_08p_pct"
+echo "overshoot_low_08p_pct = $&overshoot_low_08p_pct"
 .endc
 .end

@@ -22,7 +22,7 @@ xmn5 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 
 * PBIAS
 xmn6 pbias ngate vss vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 20 uA, weak inversion so it stays saturated at the 0.4 V of pbias at ss_cold
-xmp6 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units, w=4 l=1 per 10 uA
+xmp6 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6.96 l=1 ad=2.02 as=2.02 pd=14.5 ps=14.5 $ 1.74 units, so the core's 50-unit sources carry 15% more than 0.5 mA and make up the load current lost across the load supply filter
 
 * VCAS
 * The resistor drop grows with temperature and makes up for the lower Vgs of the hot corners.

@@ -5,7 +5,7 @@
 * so it follows the operating point of in over the corners. The drop is close to PTAT, like the
 * current, which keeps the clamp's subthreshold leakage at the operating point from rising with
 * temperature.
-xmcopy knee pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 3 units of the TIA source
+xmcopy knee pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10.44 l=1 nf=3 ad=2.02 as=2.02 pd=15.3 ps=15.3 $ 2.6 units of the TIA source, whose units carry 15% more than the bias unit, so the knee current stays near 27 uA at tt
 xrmargin knee replica vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 10.7 kohm, knee 0.25 V above in at tt
 xmreplica replica replica vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one finger of the TIA input device
 

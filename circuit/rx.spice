@@ -8,7 +8,8 @@ xrx vdd vss in outp outn on cal fast lo strobe d5 d4 d3 d2 d1 d0 dec fbm fbm fbd
 + fbm rfm fbd rfd
 
 * BLOCKS
-xcore vdd vss in out ref ngate pgate cgate fast lo fbm rfm fbd rfd rx_core
+xcore vdd vss in out ref ngate pgate cgate fast lo fbm rfm fbd rfd vddl rx_core
+xsup vdd vss vddl loadsup
 xfilt vdd vss on nbias pbias vcas ngate pgate cgate corefilter
 xpost vdd vss out ref outp outn nbias on lo postamp
 xbias vdd vss on nbias pbias vcas bias
@@ -31,6 +32,7 @@ cwvc vcas vss 10f
 cwng ngate vss 6f
 cwpg pgate vss 10f
 cwcg cgate vss 6f
+cwvl vddl vss 1f
 cwop outp vss 5f
 cwon outn vss 5f
 cwpp prep vss 3f

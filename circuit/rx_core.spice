@@ -1,4 +1,4 @@
-.subckt rx_core vdd vss in out ref ngate pgate cgate fast lo fbm rfm fbd rfd
+.subckt rx_core vdd vss in out ref ngate pgate cgate fast lo fbm rfm fbd rfd vddl
 
 * CONTROL INVERTERS
 xmfastp fastb fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -20,7 +20,9 @@ xmsinkoff sinkgate lob vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 xmmin dm in vss vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86 $ 0.8 mA at gm/Id 20, moderate inversion
 xmmcas out cgate dm vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ dm near 0.22 V, small drain on out
 xmmsrc dm pgate vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 $ 50 units, 0.5 mA, most of the input device current
-xrmload vdd out vss sky130_fd_pr__res_high_po w=1.41 l=6 $ 1.66 kohm, loop gain near 17, out pole above 1.1 GHz
+* Only the loads hang from vddl, which loadsup makes from vdd through 200 ohm with 47 pF to vss.
+* A supply step thus reaches out and dout through a filter of about 9 ns.
+xrmload vddl out vss sky130_fd_pr__res_high_po w=1.41 l=6 $ 1.66 kohm, loop gain near 17, out pole above 1.1 GHz
 * The follower drain is fed through a header gated by pgate, which is clamped to vdd while on is
 * low. In power-down the load still holds out at vdd, and without the header the follower drove
 * the DAC's input clamp through Rf.
@@ -34,7 +36,7 @@ xrmf rfm in vss sky130_fd_pr__res_high_po w=1.41 l=30 $ 7.2 kohm, input impedanc
 xmdin dd din vss vss sky130_fd_pr__nfet_01v8_lvt w=320 l=0.15 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86 $ as main
 xmdcas dout cgate dd vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ as main
 xmdsrc dd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 $ as main
-xrdload vdd dout vss sky130_fd_pr__res_high_po w=1.41 l=6 $ as main
+xrdload vddl dout vss sky130_fd_pr__res_high_po w=1.41 l=6 $ as main
 xmdfolen fold pgate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ as main
 xmdfol fold dout fbd vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ as main
 xmdsink fbd ngate vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ as main

@@ -26,6 +26,10 @@ CHARACTERISTICS = [
     ("Input noise, inductor shorted", "noise", "irn_short_na", "nA rms", "extracted"),
     ("Noise density gain of the inductor at 250 MHz", "noise", "match_db", "dB", "extracted"),
     ("Overshoot, 10 uA pulse", "step", "overshoot_pct", "%", "extracted"),
+    ("-3 dB bandwidth, 0.8 pF photodiode", "ac", "bw_08p_mhz", "MHz", "extracted"),
+    ("-3 dB bandwidth, 1.2 pF photodiode", "ac", "bw_12p_mhz", "MHz", "extracted"),
+    ("Overshoot, 10 uA pulse, 0.8 pF photodiode", "step", "overshoot_08p_pct", "%", "extracted"),
+    ("Input noise, 1.2 pF photodiode", "noise", "irn_12p_na", "nA rms", "extracted"),
     ("Main TIA phase margin, -20 and 85 C", "loop", "pm_main_deg", "deg", "extracted"),
     ("Dummy TIA phase margin, -20 and 85 C", "loop", "pm_dummy_deg", "deg", "extracted"),
     ("Input impedance at 398 MHz, -20 and 85 C", "loop", "zin_high_ohm", "ohm", "extracted"),
@@ -57,6 +61,10 @@ CHARACTERISTICS = [
     ("Peaking, low gain", "ac", "peaking_low_db", "dB", "extracted"),
     ("Input noise, 10 kHz to 250 MHz, low gain", "noise", "irn_low_na", "nA rms", "extracted"),
     ("Overshoot, 40 uA pulse, low gain", "step", "overshoot_low_pct", "%", "extracted"),
+    ("-3 dB bandwidth, 0.8 pF photodiode, low gain", "ac", "bw_low_08p_mhz", "MHz", "extracted"),
+    ("-3 dB bandwidth, 1.2 pF photodiode, low gain", "ac", "bw_low_12p_mhz", "MHz", "extracted"),
+    ("Overshoot, 40 uA pulse, 0.8 pF photodiode, low gain", "step", "overshoot_low_08p_pct", "%",
+     "extracted"),
     ("Settled output for 40 uA, low gain", "step", "settled_low_mv", "mV", "extracted"),
     ("Output for 40 uA over ten times that for 4 uA, low gain", "step", "linearity_low_db", "dB",
      "extracted"),
@@ -98,8 +106,11 @@ CHARACTERISTICS = [
     ("Residual offset, abs(mean) + 3 sigma", "model", "offset_3sigma_mv", "mV", "model"),
 ]
 
-# Read from the supply run that make datasheet makes, since no row holds the supply bench
 SUPPLY_CHARACTERISTICS = [
+    ("Larger glitch of a 20 mV rise and fall of vdd in 1 ns", "supply", "glitch_mv", "mV",
+     "extracted"),
+    ("Larger glitch of a 20 mV rise and fall of vdd in 1 ns, low gain", "supply", "glitch_low_mv",
+     "mV", "extracted"),
     ("Gain from vdd to outp - outn at 1 MHz", "supply", "psr_1m_db", "dB", "extracted"),
     ("Gain from vdd to outp - outn at 100 MHz", "supply", "psr_100m_db", "dB", "extracted"),
     ("Gain from vdd to outp - outn, highest up to 1 GHz", "supply", "psr_peak_db", "dB",
@@ -391,7 +402,7 @@ def plot_supply_step(supply, out, plt):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet plots and characteristics tables")
     parser.add_argument("spec", type=Path, help="spec folder of the full signoff run")
-    parser.add_argument("supply", type=Path, help="spec folder of the supply run")
+    parser.add_argument("supply", type=Path, help="spec folder of the run that holds the supply bench")
     parser.add_argument("run_name", help="the full run, as the tables name it")
     parser.add_argument("out", type=Path)
     arguments = parser.parse_args(argv)
@@ -399,8 +410,9 @@ def main(argv=None):
     # TABLES
     # Both are read before anything is drawn, so that every missing figure is reported at once.
     texts, errors = {}, []
-    supply_name = ("the supply bench, run by make datasheet at the four corners beside "
-                   + arguments.run_name)
+    supply_name = arguments.run_name
+    if arguments.supply != arguments.spec:
+        supply_name = f"the supply bench in {arguments.supply}, beside {arguments.run_name}"
     for name, spec, run_name, characteristics in (
             ("characteristics.rst", arguments.spec, arguments.run_name, CHARACTERISTICS),
             ("supply.rst", arguments.supply, supply_name, SUPPLY_CHARACTERISTICS)):

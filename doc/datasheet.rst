@@ -112,10 +112,10 @@ Operating conditions
      - 50
      -
      - MHz
-   * - photodiode capacitance
-     -
+   * - photodiode capacitance (bandwidth held to 1.0 pF, see below)
+     - 0.5
      - 1
-     -
+     - 1.0
      - pF
    * - signal current, full scale, high gain
      -
@@ -283,20 +283,36 @@ Their figures are in the characteristics table.
    * - Peak of ``in`` during and after that pulse
      - below 1.2 V
 
+Photodiode range
+----------------
+
+The receiver is specified with a 1 pF photodiode behind the 160 nH inductor. With the same
+inductor, the bandwidth holds 250 MHz in both gains at every corner for a photodiode from 0.5
+to 1.0 pF. At 1.1 pF it falls to 240 MHz in high gain and 233 MHz in low gain at ss_cold, and
+at 1.2 pF to 221 and 214 MHz. At 0.8 pF the overshoot for a 10 uA pulse stays within 10% at
+every corner in high gain, while in low gain a 40 uA pulse overshoots by up to 14.9% at tt.
+The input noise stays below 100 nA from 0.5 to 1.5 pF. These three rows are open in
+``signoff/pending``. A photodiode above 1.0 pF needs a smaller inductor to keep 250 MHz at
+the slow corners.
+
+.. include:: datasheet/photodiode.rst
+
+.. figure:: datasheet/photodiode.png
+
+   Bandwidth in both gains and input noise against the photodiode capacitance with the 160 nH
+   inductor, at the four corners on the extracted blocks (``make photodiode``, run named in the
+   table above).
+
 Supply rejection
 ----------------
 
-The receiver passes fast supply steps to its output, and no limit is set on them. A 20 mV
-step of ``vdd`` with a 1 ns edge, with the DAC at code 32 and no light, gives a differential
-glitch of about 5.5 mV at tt and up to 6.8 mV at the slow corners in high gain, lasting about
-2 ns, and 1.1 to 1.7 mV in low gain (supply bench on the extracted blocks, run by ``make
-datasheet`` at commit 312b8a8). The main
-TIA's ``out`` follows the supply through its load for a few nanoseconds, while ``ref``, behind
-its 0.6 MHz filter, does not. A supply step near an echo adds to it, and a droop of the supply
-when the laser fires can look like an echo.
-
-No row holds the supply bench, so ``make datasheet`` runs it at the four corners itself. The
-glitch rows give the larger excursion of each step with its sign.
+Only the two TIA load resistors hang from an internal supply, ``vddl``, made from ``vdd`` through
+200 ohm with 47 pF of on-die MOS capacitance (about 9 ns). A 20 mV step of ``vdd`` with a 1 ns
+edge, with the DAC at the calibrated code and no light, then gives a differential glitch of at
+most 2 mV in high gain and 1 mV in low gain at every corner (rows supply_step and
+lowgain_supply_step). Before the filter the same step gave 5.5 mV at tt and 6.8 mV at ss_hot,
+the size of a 1.5 uA echo. The glitch rows give the larger excursion of each step with its
+sign, and the first two rows the larger of the rise and the fall.
 
 .. include:: datasheet/supply.rst
 
@@ -347,10 +363,11 @@ Layout
 .. image:: floorplan.png
    :width: 70%
 
-Five blocks are drawn on the kit's device generators and simulated extracted in every figure
-above: the TIA core (117.9 um by 74.4 um), the bias filters (77.2 um by 41.9 um), the
-post-amplifier (38.8 um by 37.4 um), the comparator preamplifier (28.8 um by 87.3 um) and the
-StrongARM latch (46.9 um by 37.2 um), placed as in the picture. The bias block, the DAC and the
+Six blocks are drawn on the kit's device generators and simulated extracted in every figure
+above: the TIA core (117.9 um by 74.4 um), the load supply filter (101.2 um by 91.9 um), the
+bias filters (77.2 um by 41.9 um), the post-amplifier (38.8 um by 37.4 um), the comparator
+preamplifier (28.8 um by 87.3 um) and the StrongARM latch (46.9 um by 37.2 um), placed as in
+the picture. The bias block, the DAC and the
 input clamp are not drawn yet. ``doc/layout.rst`` gives the matching of each block.
 
 Model figures

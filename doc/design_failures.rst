@@ -372,3 +372,24 @@ the receiver where named.
   comparator deck's +-24 mV window at the latch input, the bench stopped, and signoff counted
   a crash rather than a catch. The window is now +-48 mV with one more bisection step, so the
   resolution is unchanged, and the case reads 16.3 mV at ff_hot.
+
+Front end for real photodiodes and supplies
+-------------------------------------------
+
+- **The load filter's drop starved the slow corners.** With the two loads on ``vddl`` behind
+  200 ohm and nothing else changed, the drawn core's row core_bandwidth fell from 284 to
+  244.9 MHz at ss_cold (``signoff/rx_core.toml``). The loop holds ``out``, so the 49 mV drop came
+  off the load current, about 18% of it at ss_cold. ``pbias`` now comes from a narrower diode,
+  so the core's sources carry 15% more, and the row reads 271.3 MHz.
+- **A current-fed load supply collapsed the bandwidth.** A pfet from ``pgate`` in place of the
+  series resistor was meant to make the load current a copy of the bias. Below the decoupling
+  corner the shared node let each load see twice its resistance, and the 1 pF bandwidth fell to
+  175 to 330 MHz over the corners (scratch decks, schematic). The series resistor was kept.
+- **A narrower input device cost phase margin.** An input device of 224 um instead of 320 um
+  improved the 1.2 pF bandwidth and the 0.8 pF overshoot on the schematic, but lowered the main
+  loop's phase margin by 5 to 8 degrees, which the extracted core cannot spare. The device was
+  kept at 320 um.
+- **Overshoot at 0.8 pF in low gain is not linear.** The 40 uA pulse moves ``out`` by 0.29 V and
+  adds about 175 uA to the input device through the load, which lowers Zin during the pulse.
+  The TIA's own overshoot at tt is 8.0% for 40 uA against 4.2% for 4 uA. The row stands in
+  ``signoff/pending`` at 14.9%.

@@ -602,16 +602,11 @@ toggle) print the peak of ``in``. The full run gives it in the README.
 Supply rejection
 ~~~~~~~~~~~~~~~~
 
-A 20 mV supply step with a 1 ns edge gives a differential glitch of 5.6 mV at tt and up to
-7.0 mV at the slow corners in high gain, for about 2 ns, and 1.0 to 1.7 mV in low gain (supply
-bench on the extracted core, run by ``make datasheet`` at db5d789). The main TIA's
-``out`` is held by its loop only up to the loop bandwidth, and above it follows the supply
-through its load resistor. The dummy's ``out`` does the same, but ``ref`` sees it only behind
-the 0.6 MHz filter, so the post-amplifier takes the step as a signal. The supply-to-output gain
-rises from -42 to -48 dB at 1 MHz to -4 to -7 dB near 1 GHz in high gain. A glitch of that size is a 1.5 uA
-echo, 15% of full scale, so a supply droop when the laser fires can look like a near echo. No
-limit is set on it yet. A clean analog supply at the macro, or a reference filter with a
-supply-referred path at high frequency, would answer it.
+Before the load supply filter, a 20 mV supply step with a 1 ns edge gave a differential glitch
+of 5.6 mV at tt and up to 7.0 mV at the slow corners in high gain, and 1.0 to 1.7 mV in low
+gain (supply bench on the extracted core, run by ``make datasheet`` at db5d789). The section
+"Front end for real photodiodes and supplies" below gives its cause and the filter that now
+holds it to 1.4 mV.
 
 Drawn blocks
 ------------
@@ -680,3 +675,153 @@ The model's offset row keeps only 0.25 mV of margin at ff_hot. Its comparator te
 preamplifier and latch gave a bound of 0.84 mV at ss_hot from 12 draws on the schematic and
 1.17 mV from 12 draws with the preamplifier drawn, and 0.93 mV from 24. The residual offset is
 the subject of the calibration-loop work that follows, whose comparator budget is 0.5 mV.
+
+Front end for real photodiodes and supplies
+-------------------------------------------
+
+The locked rows hold at the bench photodiode of 1 pF with a clean supply. A real photodiode
+spreads from 0.8 to 1.2 pF, and the laser driver on the same die steps the supply as it fires.
+Both now have rows of our own at the four corners. The supply rows are met. The photodiode rows
+are met at 0.8 pF in high gain and for bandwidth in both gains, and three of them stand in
+``signoff/pending`` after the attempts below.
+
+Load supply filter
+~~~~~~~~~~~~~~~~~~
+
+We split the supply step by block in a scratch copy of the supply bench on the extracted blocks
+(d78589b), stepping the supply of one block at a time. The core gave -13.0 mV at tt in high
+gain with ``pgate`` held, the core filter +6.6 mV (``pgate`` rides the supply through its
+capacitor, so the core's pfet sources hold their current), the DAC +0.6 mV and the clamp
++0.9 mV, for -5.5 mV together. With the core's loads on a supply of their own (scratch, schematic
+core), the two load resistors alone gave -5.7 mV and everything else +1.8 mV. The glitch is
+therefore the loads: above the loop bandwidth ``out`` follows the supply through its load, the
+dummy's ``dout`` does the same, and ``ref`` sees ``dout`` only behind its 0.6 MHz filter.
+
+Only the two load resistors now hang from ``vddl``, which ``loadsup`` makes from vdd through
+200 ohm (two 400 ohm res_high_po segments in parallel) with 47 pF of nfet_01v8 gate to vss, a
+time constant of 9.4 ns at tt. Every pfet, well, header and bias line stays on vdd, so no bias
+crosses into the filtered node and the drop costs no Vsg. The filter also needs no amplifier
+and no bias of its own. The glitch in high gain fell from 5.5 mV to 1.20 mV at tt and from 6.8
+to 1.40 mV at ss_hot, and in low gain from 1.5 to 0.52 mV at tt (full run of the README
+results, against the supply run of 312b8a8).
+
+The drop across the 200 ohm comes off the load current, because the loop holds ``out`` at
+``in`` plus the follower's Vgs. On its own it took the drawn core's row core_bandwidth to
+244.9 MHz at ss_cold (``signoff/rx_core.toml`` with a 200 ohm and 40 pF stand-in in its bench),
+since the load current fell by about 18% there. ``pbias`` is therefore made by a diode of 1.74
+bias units instead of 2 (``xmp6``), so the core's 50-unit pfet sources carry 15% more, and the
+input clamp's knee copy shrinks from 3 to 2.6 units to keep its current. The core's row came
+back to 271.3 MHz. The drop falls hardest on the fast corners, where the load current was
+largest, so the input device current spreads less over the corners than before.
+
+Operating point of both receivers at each corner (scratch operating point on the extracted
+blocks, working tree of the full run below):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vdd minus vddl, high / low gain (mV)
+     - vddl minus out, high / low gain (V)
+     - Vsg of the pfet sources, both gains (V)
+   * - ss_cold
+     - 53 / 47
+     - 0.219 / 0.193
+     - 1.302
+   * - ss_hot
+     - 78 / 70
+     - 0.322 / 0.286
+     - 1.218
+   * - tt
+     - 101 / 94
+     - 0.420 / 0.389
+     - 1.273
+   * - ff_hot
+     - 152 / 143
+     - 0.633 / 0.598
+     - 1.247
+
+The cost, against the release:
+
+- current: the active current at tt is 2.608 mA against 2.610 mA, since the 15% more source
+  current replaces the load current that the drop removes;
+- area: ``loadsup`` is 101.2 x 91.9 um, about as large as the core, most of it the 49 units of
+  MOS capacitance;
+- headroom: ``vddl`` sits 0.22 V above ``out`` at ss_cold in high gain and 0.19 V in low gain,
+  against 0.27 V before. The load current there is what the loop leaves, so the bandwidth and
+  the ``lowgain_bandwidth`` row carry the cost (262.1 and 254.2 MHz at ss_cold, against 277.9
+  and 271.0);
+- Vsg: none. The sources, headers and clamp keep their gates against the vdd that they sit on
+  (1.30 V at ss_cold in both gains).
+
+A smaller series resistor with more capacitance would keep more load current at ss_cold. On
+the drawn core's bench, 150 ohm with 53 pF gave 253.1 MHz at ss_cold and 100 ohm with 80 pF
+262.3 MHz before the source current was raised, at 1.3 and 2 times the capacitor area. We
+kept 200 ohm, because the drop also takes load current off the fast corners, where the
+0.8 pF overshoot needs it (below).
+
+Photodiode range
+~~~~~~~~~~~~~~~~
+
+The two ends pull the input impedance Zin = Rf/(1 + T) two ways. The resonance of the 160 nH
+inductor with 0.8 pF is damped by a high Zin, and the first -3 dB crossing at 1.2 pF needs a low
+one, because the pole of Zin with the photodiode and the input capacitance sets the droop below
+the resonance. On a hand model of the network (1.2 pF, 0.6 pF at ``in``) the first crossing
+falls from 520 to 240 MHz as the resistive part of Zin goes from 450 to 550 ohm, while a high
+Zin is exactly what keeps 0.8 pF from ringing. Zin follows 1/gm of the input device, whose
+current at ss_cold (0.47 mA) is 40% of that at ff_hot (1.16 mA), because the bias current
+follows VT/R and the load current follows the headroom above ``out`` (schematic operating point,
+d78589b). The slow corners are where 1.2 pF fails, the fast corners where 0.8 pF rings.
+
+Each attempt below was run on the schematic with the load supply filter in scratch decks of the
+ac and step benches (this working tree), with the extracted figures of the design as built
+beside them. Extraction takes about 1 point more overshoot in high gain and 2 in low gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - bandwidth 1.2 pF, ss_cold, high / low gain (MHz)
+     - overshoot 0.8 pF, tt, high / low gain (%)
+     - overshoot 0.8 pF, ff_hot, high / low gain (%)
+   * - 1: sources raised 25%, no series resistor
+     - 274 / 267
+     - 10.1 / 14.9 (with 100 ohm)
+     - 11.2 / 13.4 (with 100 ohm)
+   * - 2: load current cut by a series resistor of 200 to 600 ohm, sources raised 25 to 70%
+     - 233 to 238 / 223 to 230
+     - 8.5 to 9.2 / 13.6 to 15.3
+     - 9.1 to 9.5 / 12.0 to 12.3
+   * - 3: 50 fF less on ``in``
+     - 240 / 232
+     - 8.8 / 13.3
+     - 10.6 / 12.7
+   * - 4: input device 224 um wide instead of 320 um
+     - 231 / 223
+     - 6.2 / 11.0
+     - 8.3 / 10.8
+   * - built: 200 ohm, sources raised 15% (extracted, full run)
+     - 221.2 / 214.4
+     - 8.9 / 14.9
+     - 9.9 / 12.5
+
+More source current buys the 1.2 pF bandwidth at every corner at once, so the fast corners ring
+more. Taking the load current off the fast corners with the series resistor narrows the spread
+but leaves ss_cold short. Less capacitance on ``in`` helps 1.2 pF by about 4% per 50 fF. The
+narrower input device improved both ends on the schematic, but cut the main loop's phase margin
+by 5 to 8 degrees (56.1 degrees at tt against 61.5), which on the extracted core (51.3 degrees)
+would leave the locked 45 degree row with no margin. A pfet current source in place of the
+series resistor, meant to make the load current a copy of the bias, doubled the load below the
+decoupling corner and cut the 1 pF bandwidth to 175 to 330 MHz.
+
+The low-gain overshoot at 0.8 pF is a large-signal effect. At tt the TIA's own ``out`` overshoots
+by 8.0% for 40 uA and by 4.2% for 4 uA in low gain, against 4.4% for 10 uA in high gain
+(schematic). The 0.29 V swing of ``out`` adds about 175 uA of load current to the input device,
+and the higher gm lowers Zin during the pulse. That needs a different low-gain scheme, for
+example a step of Rf as well as of the post-amplifier, which the gain-step design did not take.
+
+The range that is met comes from the photodiode sweep (``make photodiode``, datasheet). In both
+gains the bandwidth holds 250 MHz at every corner from 0.5 to 1.0 pF, and at 1.1 pF it is 240
+and 233 MHz at ss_cold. At 0.8 pF the high-gain overshoot is within 10% at every corner, while
+the low-gain overshoot exceeds it at tt and ff_hot. The noise stays below 100 nA from 0.5 to
+1.5 pF.

@@ -6,7 +6,10 @@ failing case worked through the plan, with its severity, the fix that the design
 the run that covers it. A second reading of the plan added case S1, and the review of the first
 cut, which ran decks outside the project on the landed schematic, added findings 11 to 14. The
 review of the plan for the gain step added findings 15 to 21, the review of the release
-findings 22 and 23, and the logic bench of the gain step case S2.
+findings 22 and 23, and the logic bench of the gain step case S2. The review of the plan for
+the front end and the calibration loop added findings 24 to 29. Findings 26 to 28 and the
+calibration half of 29 belong to the calibration loop, which is not built yet, and stand under
+``calibration_loop`` in ``signoff/pending``.
 "Covered" means that the named
 run exists and ran in the last full ``signoff run``; where a run is missing or a figure is not met
 yet, the last column says so, and the item stands in ``signoff/pending``.
@@ -198,3 +201,52 @@ yet, the last column says so, and the item stands in ``signoff/pending``.
      - one gain flop, and ``lo`` loaded from it one edge after ``sync[0]`` first takes a 1
      - logic bench case that forces the gain flop to miss the short first pulse, row
        logic_bench
+   * - 24
+     - The photodiode range pulls the input impedance two ways. At 0.8 pF the resonance is less
+       damped and overshoots by 10 to 15%, while at 1.2 pF the bandwidth is short at the slow
+       corners. Zin spreads from 382 to 680 ohm over the corners, so a lower Zin for 1.2 pF
+       breaks 0.8 pF and the locked overshoot.
+     - serious
+     - load supply filter that takes load current off the fast corners, sources raised 15%;
+       the loop bench prints Zin at every corner in both gains. Three recorded attempts did
+       not close the window: bandwidth_12p, lowgain_bandwidth_12p and lowgain_overshoot_08p
+       stand in ``signoff/pending`` with their best figures, and the datasheet states the range
+       that is met
+     - ac and step benches at 0.8 and 1.2 pF in both gains, rows bandwidth_08p,
+       bandwidth_12p, overshoot_08p and their low-gain rows at four corners; locked rows
+       bandwidth, overshoot and lowgain_overshoot; ``make photodiode``
+   * - 25
+     - An internal supply behind a series resistor takes its drop off the Vsg of every pfet
+       whose gate comes from ``pbias`` made against the outer vdd.
+     - serious
+     - only the two TIA load resistors sit on the filtered node ``vddl``; every pfet, well and
+       bias stays on vdd, so no bias crosses into it and the drop costs load current only,
+       which the raised sources make up
+     - rows supply_step and lowgain_supply_step with every bandwidth, noise and offset row in
+       the same full run; planted case loads_on_vdd
+   * - 26
+     - The offset budget leaves out the drift after ``ready``, and the DAC gate filters (1.2 and
+       0.6 us) cannot settle in a 200 ns settle phase.
+     - serious
+     - not built yet (calibration loop)
+     - open, ``calibration_loop`` in ``signoff/pending``
+   * - 27
+     - A larger preamplifier pair alone leaves the comparator near 0.69 mV rms, since the latch,
+       loads and gain give the rest, and the pair has little drain-source room at ff_hot.
+     - serious
+     - not built yet (calibration loop)
+     - open, ``calibration_loop`` in ``signoff/pending``
+   * - 28
+     - A smallest step above zero does not bound a 7-bit DAC's quantisation, because calibrated
+       codes cluster where the top bit switches.
+     - serious
+     - not built yet (calibration loop)
+     - open, ``calibration_loop`` in ``signoff/pending``
+   * - 29
+     - Minor errors of the plan: the decoupling time constant for 1 mV is 5 to 8 ns, not
+       20 ns; the decoupling had no area line; and several figures of the calibration budget.
+     - minor
+     - the load supply filter is built at 9.4 ns (200 ohm, 47 pF of nfet_01v8 gate) and drawn
+       as its own block of 9298 um2 beside the core; the calibration figures are open with
+       the calibration loop
+     - ``signoff/loadsup.toml``, row loadsup_corner; rows supply_step and lowgain_supply_step

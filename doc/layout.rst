@@ -1,17 +1,18 @@
 Layout
 ======
 
-Five blocks are drawn: the TIA core ``rx_core``, the bias filters ``corefilter``, the
-post-amplifier ``postamp``, the comparator preamplifier ``preamp`` and the StrongARM latch
-``strongarm``. Each has a Magic script of its own in ``layout/`` that places the kit's device
-generators (``magic::gencell_makecell`` on the ``sky130::*`` procedures) and wires them with
-painted rectangles. The painting procedures that every script shares (tracks, columns, vias,
-taps, device placement and gate straps) are in ``layout/draw.tcl``. ``make layout`` runs the
-scripts in batch and writes ``build/layout/BLOCK.gds``, which ``make all`` builds and no commit
-holds. Every drawn block has its layout key in ``signoff/mazlit.toml``, so every bench of the
-receiver simulates it extracted (capacitance only), and a configuration
-``signoff/BLOCK.toml`` of kind analog with one row on the block alone at the four locked
-corners. The bias block, the DAC and the input clamp are still simulated as their schematics.
+Six blocks are drawn: the TIA core ``rx_core``, the bias filters ``corefilter``, the load
+supply filter ``loadsup``, the post-amplifier ``postamp``, the comparator preamplifier
+``preamp`` and the StrongARM latch ``strongarm``. Each has a Magic script of its own in
+``layout/`` that places the kit's device generators (``magic::gencell_makecell`` on the
+``sky130::*`` procedures) and wires them with painted rectangles. The painting procedures that
+every script shares (tracks, columns, vias, taps, device placement and gate straps) are in
+``layout/draw.tcl``. ``make layout`` runs the scripts in batch and writes
+``build/layout/BLOCK.gds``, which ``make all`` builds and no commit holds. Every drawn block has
+its layout key in ``signoff/mazlit.toml``, so every bench of the receiver simulates it extracted
+(capacitance only), and a configuration ``signoff/BLOCK.toml`` of kind analog with one row on
+the block alone at the four locked corners. The bias block, the DAC and the input clamp are
+still simulated as their schematics.
 
 ``make layout-png`` draws ``doc/rx_core_layout.png`` and ``doc/floorplan.png`` with
 ``layout/layout_png.py`` (KLayout's Python module).
@@ -55,6 +56,11 @@ places the blocks in the picture at these origins.
      - 46.9 x 37.2
      - 93, 98
      - right of the preamplifier, inputs on its bottom edge
+   * - loadsup
+     - 101.2 x 91.9
+     - -104.5, -35.5
+     - left of the core, 2.5 um clear, with its ``vddl`` bus at the height of the core's
+       ``vddl`` port
 
 .. list-table:: Wire loads of ``circuit/rx.spice`` between drawn blocks
    :header-rows: 1
@@ -87,6 +93,10 @@ places the blocks in the picture at these origins.
      - preamplifier outputs to latch inputs
      - 20 and 28
      - 3 each
+   * - vddl
+     - core ``vddl`` port to the right end of the load supply's ``vddl`` bus
+     - 7
+     - 1
 
 The lines from the bias block, the DAC and the clamp (``in``, ``nbias``, ``pbias``, ``vcas``)
 keep their first estimates, because those blocks are not drawn. The ``out`` estimate fell from
@@ -94,6 +104,11 @@ keep their first estimates, because those blocks are not drawn. The ``out`` esti
 post-amplifier's own ``sig`` wiring (2.9 fF) is now in its extraction. ``out`` thus carries
 21.0 + 2.9 + 3 fF of wiring against the core's 25 fF budget plus the block-to-block wire,
 where the first estimate was 21.0 + 6 fF.
+
+The load supply is placed left of the core, beside the loads, and ``vddl`` runs straight for
+7 um from the core's port to the end of the load supply's bus. The wire carries the 1.1 mA of
+both loads at ff_hot and should be as wide as the core's 0.8 um strap. Its 1 fF estimate is
+negligible beside the 47 pF on the net.
 
 TIA core (rx_core)
 ------------------
@@ -122,22 +137,23 @@ the middle column holds:
 The two follower headers sit in the same n-well, to the left of the sources, and share their
 ``pgate`` track and the upper tap row.
 
-The Rf and load resistors sit at the left, next to ``in``. The reference filter is on the right:
-the 54 um filter resistor, the 5 pF MIM capacitor, and above the capacitor the fast-settle
-switch, its half-size dummy, the two ``fast`` inverters, the ``lo`` inverter and the two small
-nfets that join ``sinkgate`` to ``ngate`` or pull it to vss. The right channel and everything
-right of it moved 5 to 6 um to the right to make room for the low-gain sinks, and the channel
-gained a column for ``sinkgate``.
+The Rf and load resistors sit at the left, next to ``in``. A metal2 strap 0.8 um wide runs over
+the four top heads of the load row and out to the ``vddl`` port at the left edge. The reference
+filter is on the right: the 54 um filter resistor, the 5 pF MIM capacitor, and above the
+capacitor the fast-settle switch, its half-size dummy, the two ``fast`` inverters, the ``lo``
+inverter and the two small nfets that join ``sinkgate`` to ``ngate`` or pull it to vss. The
+right channel and everything right of it moved 5 to 6 um to the right to make room for the
+low-gain sinks, and the channel gained a column for ``sinkgate``.
 
-The wiring follows one rule everywhere. Device stripes and gate straps are metal1, every row
-has horizontal metal2 tracks, and the tracks reach vertical metal3 columns in a channel on each
+The wiring follows one rule everywhere. Device stripes and gate straps are metal1, every row has
+horizontal metal2 tracks, and the tracks reach vertical metal3 columns in a channel on each
 side. The left channel serves the nets that reach the resistors (``in``, ``din``, ``out``,
-``dout``, ``fbm``, ``fbd`` and the supplies of the resistor dummies). Bias lines, supplies,
-``dm``, ``dd`` and the filter nets use the right channel. The header drains ``folm`` and
-``fold`` run down to the follower row on two columns of their own between the channels, clear
-of the ``out`` column. Metal4 is used only to
-bring the capacitor's top plate out to ``ref``. Substrate taps run beside the cascode and
-follower rows and join the ring, so the latch-up distance rules hold.
+``dout``, ``fbm``, ``fbd`` and ``vss`` for the Rf dummies). The column that took the load tops
+to ``vdd`` was removed when the loads moved to ``vddl``. Bias lines, supplies, ``dm``, ``dd``
+and the filter nets use the right channel. The header drains ``folm`` and ``fold`` run down to
+the follower row on two columns of their own between the channels, clear of the ``out`` column.
+Metal4 is used only to bring the capacitor's top plate out to ``ref``. Substrate taps run beside
+the cascode and follower rows and join the ring, so the latch-up distance rules hold.
 
 Matching
 ~~~~~~~~
@@ -181,7 +197,7 @@ Every device keeps its schematic size after LVS merges the parallel units.
 
 In each input unit the outer stripes are sources, so units of the two devices face each other
 across ``vss``. The gate tracks of ``in`` lie nearer the rows than those of ``din``. The dummy
-resistors are tied to a supply at both ends (``vss`` for the Rf row, ``vdd`` for the loads), so
+resistors are tied to a supply at both ends (``vss`` for the Rf row, ``vddl`` for the loads), so
 LVS drops them as shorted.
 
 The resistors stay whole on purpose. Magic extracts them as ``res_high_po_1p41`` and
@@ -195,6 +211,8 @@ ss_hot moved from 281 to 311 MHz. LVS still matched, because it compares the sum
 
 Ports
 ~~~~~
+
+The core has 15 ports, in the order of ``circuit/rx_core.spice``.
 
 .. list-table::
    :header-rows: 1
@@ -223,6 +241,9 @@ Ports
    * - fbm, fbd
      - metal2
      - short tracks beside rfm and rfd
+   * - vddl
+     - metal2
+     - left edge, on the strap over the load heads
 
 The follower outputs and the Rf ends stay separate ports, as in the schematic. Their labels sit
 side by side, so the wire that ``rx`` adds between them is a fraction of a micron long. For this
@@ -266,6 +287,10 @@ low-gain switches 3.6 to 3.9 fF, so ``in`` carries about 54 fF of the 60 fF with
 drawing of the low-gain sinks (long w=20 l=1 devices after the existing sinks, with the
 ``fbm`` track run over them) put 27.9 fF on ``fbm``. It is in the design failures.
 
+Moving the loads to ``vddl`` left these three nets as they were. The extraction of the
+``signoff run`` below gave 35.308, 21.011 and 24.942 fF, and 6.70 fF on ``vddl`` itself
+(5.87 fF of it to vss, 0.44 fF to ``dout`` and 0.38 fF to ``out``).
+
 Most of the ``fbm`` to ``folm`` part lies between the follower's own interleaved source and
 drain stripes, which went to ``vdd`` before the headers were added. The extracted netlist
 holds no capacitor between ``in`` and ``out`` or between ``in`` and ``fbm``.
@@ -302,22 +327,39 @@ can take about 150 fF more to ground. Any later change near the ``in`` tracks mu
 DRC, LVS and the core's own row
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/rx_core.toml`` (kind analog, the four locked corners) ended in SIGNOFF
-PASS at commit 048f9a5:
+``signoff run signoff/rx_core.toml -j 2`` (kind analog, the four locked corners) ended in
+SIGNOFF PASS on the commit that moved the loads to ``vddl``:
 
 - drc: no errors in the kit's KLayout deck or in Magic's full rules. Density and antenna rules
   were not run.
-- lvs: 30 devices and 14 ports matched.
-- pex: 797.2 fF of wiring capacitance over all nets.
+- lvs: 30 devices and 15 ports matched.
+- pex: 795.8 fF of wiring capacitance over all nets.
 - area: 8768.8 um\ :sup:`2`.
 - spec: row ``core_bandwidth``, the -3 dB bandwidth from the photodiode network
-  (``bench/frontend.spice``) to ``out`` with the bias, core filter, DAC and post-amplifier
-  schematics around the core (``bench/core_ac.sp``), gave 285.0 MHz at ss_cold and up to
-  647.1 MHz at the other corners, extracted, against at least 250 MHz. ss_cold was added to
-  this configuration with the gain step, since the whole receiver's bandwidth is lowest there.
+  (``bench/frontend.spice``) to ``out``, extracted, against at least 250 MHz. The bench
+  (``bench/core_ac.sp``) puts the bias, core filter, DAC and post-amplifier schematics around
+  the core and feeds ``vddl`` from vdd through 200 ohm with 40 pF to vss, in place of the load
+  supply. ss_cold was added to this configuration with the gain step, since the whole
+  receiver's bandwidth is lowest there.
 
-Before the gain step the same configuration gave 24 devices and 13 ports, 769.7 fF of wiring,
-and 638.0, 286.1 and 613.2 MHz at tt, ss_hot and ff_hot (commit 35ab9ac).
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - core_bandwidth (MHz)
+   * - tt
+     - 644.13
+   * - ss_cold
+     - 271.27
+   * - ss_hot
+     - 277.44
+   * - ff_hot
+     - 615.97
+
+With the loads on ``vdd`` the same configuration gave 14 ports, 797.2 fF of wiring, and
+285.0 MHz at ss_cold and up to 647.1 MHz at the other corners (commit 048f9a5). Before the
+gain step it gave 24 devices and 13 ports, 769.7 fF of wiring, and 638.0, 286.1 and 613.2 MHz
+at tt, ss_hot and ff_hot (commit 35ab9ac).
 
 Receiver figures on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -465,6 +507,82 @@ strobe, see the design notes). The run at the commit that drew the block gave:
      - 3.17
      - 3.93
      - 3.54
+
+Load supply filter (loadsup)
+----------------------------
+
+The two TIA loads hang from ``vddl``, which ``loadsup`` makes from vdd through 200 ohm with
+47 pF to vss. A step on vdd thus reaches ``out`` and ``dout`` slowly and equally, and the
+differential output sees little of it. ``layout/loadsup.tcl`` draws the block in 101.2 um by
+91.9 um (9298 um\ :sup:`2`). From bottom to top:
+
+- the vss bus along the bottom edge,
+- the decoupling array, 7 rows of 7 nfet_01v8 units (w=10 l=4 nf=3) inside a substrate ring,
+  with drain, source and body on vss and the gate on ``vddl``,
+- the ``vddl`` bus,
+- the series resistor, two res_high_po segments (w=5.73 l=5.77, 400 ohm each) side by side,
+  with their ``vddl`` heads on the bus and their vdd heads under a metal3 vdd strap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Label layer
+     - Place
+   * - vdd
+     - metal3
+     - strap over the top heads of the resistor
+   * - vddl
+     - metal3
+     - bus above the array, under the lower heads of the resistor, with its right end facing
+       the core
+   * - vss
+     - metal3
+     - bus along the bottom edge
+
+Nothing here needs matching beyond identical units. LVS merges the 49 units into the schematic's
+one device (w=1470 nf=147) and matches 3 devices and 3 ports. The resistor is drawn as two
+segments in parallel to keep the 1.1 mA of both loads at ff_hot under 0.1 mA per um of width.
+
+Every row of units has a metal2 vss strap over the diffusion, tied to every stripe, and a
+metal2 ``vddl`` strap over the gate pads, which a metal1 strap joins along the row. One metal3
+vss column and one metal3 ``vddl`` column run over every column of units and are combed from
+the vss bus below and the ``vddl`` bus above. Each resistor head has via1 and via2 stacked over
+5 um of its width for the DC current.
+
+A p tap sits in every gap between units of a row, on the row's vss strap. The ring alone would
+leave the inner units more than 15 um from a tap, which breaks LU.2.
+
+The extraction puts 545 fF of wiring on ``vddl``, almost all of it to vss. An AC run of the
+extracted block at 100 kHz, with ``vddl`` driven and vdd held, gave 47.0 pF at tt, ss_cold and
+ff_hot, and 199.8, 222.5 and 176.2 ohm from vdd to ``vddl``. The time constant is thus 9.4 ns
+at tt.
+
+The row ``loadsup_corner`` of ``signoff/loadsup.toml`` holds the -3 dB corner from vdd to
+``vddl`` at 30 MHz or less, with both loads as 0.83 kohm to ``out`` held at 1.2 V. A faster
+corner would let a 20 mV supply step with a 1 ns edge through to ``out``. The bench also prints
+the DC drop from vdd to ``vddl``. ``signoff run signoff/loadsup.toml -j 2`` ended in SIGNOFF
+PASS (no DRC errors, LVS matched, 549.2 fF of wiring over all nets) on the commit that drew the
+block, and gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - loadsup_corner (MHz)
+     - drop (mV)
+   * - tt
+     - 20.97
+     - 116.4
+   * - ss_cold
+     - 19.24
+     - 105.7
+   * - ss_hot
+     - 18.70
+     - 109.6
+   * - ff_hot
+     - 23.24
+     - 122.6
 
 Post-amplifier (postamp)
 ------------------------

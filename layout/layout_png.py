@@ -1,7 +1,7 @@
 """Draw the drawn blocks as PNG pictures for the layout notes.
 
-With one GDS the cell is drawn alone. With --floorplan the five drawn blocks are placed at their
-floorplan origins from doc/layout.rst, so the picture shows the macro as its wire loads assume.
+With one GDS the cell is drawn alone. With --floorplan every drawn block is placed at its
+floorplan origin from doc/layout.rst, so the picture shows the macro as its wire loads assume.
 """
 import argparse
 from pathlib import Path
@@ -17,6 +17,7 @@ FLOORPLAN = {
     "postamp": (0.5, 75.4),
     "preamp": (45.0, 75.4),
     "strongarm": (93.0, 98.0),
+    "loadsup": (-104.5, -35.5),
 }
 
 # LAYER COLOURS

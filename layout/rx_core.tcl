@@ -36,7 +36,6 @@ box values 0 0 0 0
 # COLUMNS
 # left side, next to the resistors
 column vssl 12.0
-column vddl 13.0
 column fbd 14.0
 column fbm 15.0
 column doutl 11.0
@@ -283,7 +282,7 @@ foreach kind {a b b a} {
     incr unit
 }
 set header_last [expr {$x - $gap}]
-track {vddl vdd} 68.0 $header_first $x_first 0.8
+track vdd 68.0 $header_first $x_first 0.8
 track folm 66.6 $header_first $header_last
 track fold 65.2 $header_first $header_last
 track pgate 71.0 $header_first $x_first
@@ -315,13 +314,17 @@ track vssl [headvia rfdl top 1.1] 1.0 1.0
 track fbm 33.5 4.6 4.6
 track fbd 32.9 7.6 7.6
 
-# loads from vdd to out and dout
+# loads from vddl to out and dout
 track out [headvia lda bottom -0.6] 4.0 4.0
 track doutl [headvia ldb bottom 0.9] 7.0 7.0
 foreach name {ldl lda ldb ldr} {
     headvia $name top 0.0
 }
-track vddl [head lda top] 1.0 10.0
+
+# The vddl strap over the top heads is 0.8 um wide for the 1.1 mA of both loads at ff_hot. It
+# leaves the block at the left edge.
+set y_vddl [head lda top]
+rect metal2 -0.5 [expr {$y_vddl - 0.4}] 10.4 [expr {$y_vddl + 0.4}]
 
 # FILTER
 set filter_x 64.0
@@ -452,5 +455,6 @@ port fbm metal2 4.6 33.5
 port rfm metal1 4.0 [head rfa top]
 port fbd metal2 7.6 32.9
 port rfd metal1 7.0 [head rfb top]
+port vddl metal2 -0.3 $y_vddl
 
 write_cell

@@ -84,7 +84,7 @@ OP_NODES = {"v_in": "in", "v_out": "xrx.xrx.out", "v_ref": "xrx.xrx.ref", "v_out
             "v_cgate": "xrx.xrx.cgate", "v_ngate": "xrx.xrx.ngate", "v_dout": "xrx.xrx.xcore.dout",
             "s_in": "inm", "s_out": "xrxm.out", "s_dm": "xrxm.xcore.dm", "s_fbm": "fbmm",
             "s_pgate": "xrxm.pgate", "s_cgate": "xrxm.cgate", "s_ngate": "xrxm.ngate",
-            "s_folm": "xrxm.xcore.folm"}
+            "s_folm": "xrxm.xcore.folm", "s_vddl": "xrxm.vddl"}
 
 
 def device(instance: str, kind: str) -> str:
@@ -149,7 +149,8 @@ def blocks(setup: Setup, op: dict) -> Path:
 
     # Load resistor and Rf, each into a held node
     lines += [f"vload loads 0 dc {op['s_out']}", "vsload loads load 0", "hload loadnoise 0 vsload 1",
-              netlist.copy_device(core, "xrmload", "xload", ["vdd", "load", "0"]),
+              f"vloadtop loadtop 0 dc {op['s_vddl']}",
+              netlist.copy_device(core, "xrmload", "xload", ["loadtop", "load", "0"]),
               f"vrf rfs 0 dc {op['s_in']} ac 1", "vsrf rfs rfin 0", "hrf rfnoise 0 vsrf 1",
               f"vrffar rffar 0 dc {op['s_fbm']}",
               netlist.copy_device(core, "xrmf", "xrf", ["rffar", "rfin", "0"])]
@@ -232,7 +233,8 @@ def offsets(setup: Setup, copies: int = COPIES) -> Path:
     control = ["set num_threads=1", "op"]
     for copy in range(1, copies + 1):
         lines += [f"xcore{copy} vdd 0 in{copy} out{copy} ref{copy} ngate pgate cgate 0 0 fb{copy} fb{copy}"
-                  f" fbd{copy} fbd{copy} rx_core",
+                  f" fbd{copy} fbd{copy} vddl{copy} rx_core",
+                  f"xsup{copy} vdd 0 vddl{copy} loadsup",
                   f"xpost{copy} vdd 0 out{copy} ref{copy} outp{copy} outn{copy} nbias vdd 0 postamp"]
         control += [f"let tia_{copy} = v(out{copy}) - v(ref{copy})", f'echo "tia_{copy} = $&tia_{copy}"',
                     f"let raw_{copy} = v(outp{copy}) - v(outn{copy})", f'echo "raw_{copy} = $&raw_{copy}"']
@@ -338,7 +340,8 @@ def reference(setup: Setup) -> Path:
              "xfilt vdd 0 vdd nbias pbias vcas ngate pgate cgate corefilter",
              f"vfast fdrive 0 pwl(0 {{vdd}} {FAST_FALL} {{vdd}} {FAST_FALL + 200e-12} 0)",
              "rfast fdrive fast 1k",
-             "xcore vdd 0 in out ref ngate pgate cgate fast 0 fb fb fbd fbd rx_core"]
+             "xcore vdd 0 in out ref ngate pgate cgate fast 0 fb fb fbd fbd vddl rx_core",
+             "xsup vdd 0 vddl loadsup"]
     end = strobe_times()[-1] + CLOCK
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                f"tran 100p {end} 0 1n", "let ref_error = v(ref) - v(xcore.dout)",

@@ -45,6 +45,18 @@ def subcircuit(text: str, name: str) -> list:
     raise NetlistError(f"no subcircuit {name}")
 
 
+def element_value(body: list, name: str) -> float:
+    """Value of a two-node element, a {parameter} taken from the default on the .subckt line."""
+    text = element(body, name)[3]
+    if text.startswith("{") and text.endswith("}"):
+        parameter = text[1:-1].strip().lower()
+        defaults = dict(field.lower().split("=", 1) for field in body[0].split()[2:] if "=" in field)
+        if parameter not in defaults:
+            raise NetlistError(f"{name} takes {text}, which has no default on its .subckt line")
+        text = defaults[parameter]
+    return value(text)
+
+
 def element(body: list, name: str) -> list:
     for line in body:
         if line.split()[0].lower() == name.lower():

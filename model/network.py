@@ -32,7 +32,7 @@ def from_bench(text: str) -> tuple:
     """The network and its shorted twin, read from the frontend subcircuits."""
     body = netlist.subcircuit(text, "frontend")
     network = InputNetwork(
-        photodiode=netlist.value(netlist.element(body, "cpd")[3]),
+        photodiode=netlist.element_value(body, "cpd"),
         inductance=netlist.value(netlist.element(body, "lser")[3]),
         resistance=netlist.value(netlist.element(body, "rser")[3]),
         pad=netlist.value(netlist.element(body, "cpad")[3]))

@@ -95,7 +95,7 @@ def test_supply_characteristic():
 def test_supply_table_reads_every_figure():
     text = datasheet.table(SUPPLY, "the supply run", datasheet.SUPPLY_CHARACTERISTICS)
     rows = [row.split("\n     - ") for row in text.split("   * - ")[2:]]
-    assert len(rows) == len(datasheet.SUPPLY_CHARACTERISTICS) == 10
+    assert len(rows) == len(datasheet.SUPPLY_CHARACTERISTICS) == 12
     low_rise = rows[[label for label, *_ in datasheet.SUPPLY_CHARACTERISTICS].index(
         "Glitch for a 20 mV rise of vdd in 1 ns, low gain")]
     assert [cell.strip() for cell in low_rise[1:4]] == ["-1.8", "-1.481", "-1.299"]

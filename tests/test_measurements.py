@@ -306,3 +306,21 @@ def test_last_entry_from_either_side(tmp_path):
     assert figures["low_ns"] == pytest.approx(1200, abs=0.1)
     assert any("tfrom" in line for line in errors)
     assert "nostart_ns" not in figures
+
+
+# SUPPLY-STEP GLITCH
+def test_glitch_known(tmp_path):
+    figures, errors = simulate("glitch_cases.sp", tmp_path)
+    assert figures["risebig_rise_mv"] == pytest.approx(3, abs=0.01)
+    assert figures["risebig_fall_mv"] == pytest.approx(-2, abs=0.01)
+    assert figures["risebig_glitch_mv"] == pytest.approx(3, abs=0.01)
+    assert figures["fallbig_rise_mv"] == pytest.approx(-2, abs=0.01)
+    assert figures["fallbig_fall_mv"] == pytest.approx(-5, abs=0.01)
+    assert figures["fallbig_glitch_mv"] == pytest.approx(5, abs=0.01)
+
+
+def test_glitch_missing_input_fails(tmp_path):
+    figures, errors = simulate("glitch_cases.sp", tmp_path)
+    assert "fallbig_glitch_mv" in figures
+    assert any("no such vector as 'response'" in line for line in errors)
+    assert "missing_glitch_mv" not in figures

@@ -43,6 +43,18 @@ def test_network_is_read_from_the_bench():
     assert (short.inductance, short.resistance) == (0.0, 1e-3)
 
 
+def test_parameter_value_takes_its_default():
+    body = netlist.subcircuit(".subckt pd a b cdiode=1.2p\ncpd a 0 {cdiode}\nrs a b 13.4\n.ends pd\n", "pd")
+    assert netlist.element_value(body, "cpd") == pytest.approx(1.2e-12)
+    assert netlist.element_value(body, "rs") == pytest.approx(13.4)
+
+
+def test_parameter_without_default_fails():
+    body = netlist.subcircuit(".subckt pd a b\ncpd a 0 {cdiode}\n.ends pd\n", "pd")
+    with pytest.raises(netlist.NetlistError):
+        netlist.element_value(body, "cpd")
+
+
 def test_source_admittance_and_gain_at_250_mhz():
     omega = 2 * math.pi * 250e6
     frontend = network.InputNetwork()

@@ -1,0 +1,4 @@
+* The cells of bench photodiode
+* rx_core, extracted by Magic
+* corefilter, extracted by Magic
+* bias
