@@ -1,4 +1,4 @@
-Differential output for photodiode pulses of 20 ns with 200 ps edges, 10 uA in high gain, 40 and 4 uA in low gain, photodiode of 1 and 0.8 pF
+Differential output for photodiode pulses of 20 ns with 200 ps edges, 10 uA in high gain, 40 and 4 uA in low gain, photodiode of 1, 0.8 and 1.2 pF
 .include ../circuit/rx.spice
 .include frontend.spice
 
@@ -43,9 +43,17 @@ ipdf08 0 anodef08 pulse(0 40u 30n 200p 200p 20n 200n)
 xfef08 anodef08 inf08 frontend cdiode=0.8p
 xrxf08 vdd 0 inf08 outpf08 outnf08 on cal fast lolow strobe d5 d4 d3 d2 d1 d0 decf08 rx
 
+* PHOTODIODE OF 1.2 PF, 10 UA IN HIGH GAIN AND 40 UA IN LOW GAIN
+ipd12 0 anode12 pulse(0 10u 30n 200p 200p 20n 200n)
+xfe12 anode12 in12 frontend cdiode=1.2p
+xrx12 vdd 0 in12 outp12 outn12 on cal fast lo strobe d5 d4 d3 d2 d1 d0 dec12 rx
+ipdf12 0 anodef12 pulse(0 40u 30n 200p 200p 20n 200n)
+xfef12 anodef12 inf12 frontend cdiode=1.2p
+xrxf12 vdd 0 inf12 outpf12 outnf12 on cal fast lolow strobe d5 d4 d3 d2 d1 d0 decf12 rx
+
 .control
 set num_threads=1
-save outp outn outpf outnf outpt outnt outp08 outn08 outpf08 outnf08
+save outp outn outpf outnf outpt outnt outp08 outn08 outpf08 outnf08 outp12 outn12 outpf12 outnf12
 tran 5p 60n 0 20p
 
 let response = v(outp) - v(outn)
@@ -82,6 +90,18 @@ let tend = 50n
 source bench/overshoot.ctl
 let overshoot_low_08p_pct = overshoot
 
+* PHOTODIODE OF 1.2 PF
+let response = v(outp12) - v(outn12)
+let tonset = 30n
+let tend = 50n
+source bench/overshoot.ctl
+let overshoot_12p_pct = overshoot
+let response = v(outpf12) - v(outnf12)
+let tonset = 30n
+let tend = 50n
+source bench/overshoot.ctl
+let overshoot_low_12p_pct = overshoot
+
 echo "overshoot_pct = $&overshoot_pct"
 echo "settled_mv = $&settled_mv"
 echo "overshoot_low_pct = $&overshoot_low_pct"
@@ -89,5 +109,7 @@ echo "settled_low_mv = $&settled_low_mv"
 echo "linearity_low_db = $&linearity_low_db"
 echo "overshoot_08p_pct = $&overshoot_08p_pct"
 echo "overshoot_low_08p_pct = $&overshoot_low_08p_pct"
+echo "overshoot_12p_pct = $&overshoot_12p_pct"
+echo "overshoot_low_12p_pct = $&overshoot_low_12p_pct"
 .endc
 .end

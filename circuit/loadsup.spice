@@ -7,7 +7,8 @@ xrsupa vdd vddl vss sky130_fd_pr__res_high_po w=5.73 l=5.77 $ 400 ohm, widest ki
 xrsupb vdd vddl vss sky130_fd_pr__res_high_po w=5.73 l=5.77 $ as xrsupa
 
 * DECOUPLING
-* 49 units of three 10 um fingers. Drain, source and body are on vss, and the gate sits at
-* vddl, so the channel is inverted at every corner.
-xmdecap vss vddl vss vss sky130_fd_pr__nfet_01v8 w=1470 l=4 nf=147 ad=284.2 as=284.2 pd=2016.84 ps=2016.84 $ 46 pF at tt, l=4 keeps the channel at a few ohm against the 200 ohm
+* 49 units of one 10 um finger, 12 um long. Drain, source and body are on vss, and the gate sits
+* at vddl, so the channel is inverted at every corner. By hand, the long channel puts about 8 ohm
+* in series with the capacitance, which the quasi-static model leaves out; it is small beside 200 ohm.
+xmdecap vss vddl vss vss sky130_fd_pr__nfet_01v8 w=490 l=12 nf=49 ad=142.1 as=142.1 pd=1008.4 ps=1008.4 $ 46 pF at tt in 49 units, one long finger each, so the extracted block holds 49 devices and not 147
 .ends loadsup

@@ -4,7 +4,7 @@ set out_gds [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/lay
 # DEVICE TYPES
 # name {generator w l nf extra}, sizes in um as everywhere below
 set types {
-    decap  {sky130_fd_pr__nfet_01v8 10 4 3 {botc 0}}
+    decap  {sky130_fd_pr__nfet_01v8 10 12 1 {botc 0}}
     supply {sky130_fd_pr__res_high_po_5p73 5.73 5.77 0 {}}
 }
 
@@ -36,7 +36,7 @@ set x0 8.5
 set y0 7.0
 set ring_left 0.6
 set ring_bottom 0.6
-set unit_half 6.58 ;# half width of a unit's diffusion
+set unit_half 6.29 ;# half width of a unit's diffusion
 set ring_right [expr {$x0 + ($columns - 1) * $pitch_x + $unit_half + 1.3}]
 set ring_top 91.8
 set gate_dy 5.38 ;# gate pad row above the diffusion centre
@@ -55,7 +55,7 @@ for {set r 0} {$r < $rows} {incr r} {
         set name "decap_${r}_$k"
         set cx [expr {$x0 + $k * $pitch_x}]
         place $name decap $cx $cy
-        stripes $name {vss vss vss vss} [dict create vss $cy]
+        stripes $name {vss vss} [dict create vss $cy]
         for {set j 0} {$j < 3} {incr j} {
             via1 [expr {$cx + ($j - 1) * 4.29}] $yg
         }

@@ -14,6 +14,11 @@ linear to 40 uA. The step is taken in the post-amplifier, the TIA's follower sin
 DAC's range doubles, while the TIA keeps its feedback and input impedance. An input clamp holds
 `in` below 1.2 V under a 400 uA echo in both gains.
 
+The two TIA load resistors hang from an internal supply, `vddl`, made from `vdd` through 200 ohm
+with 47 pF of on-die MOS capacitance, so a 20 mV supply step with a 1 ns edge, as the laser
+driver on the same die causes, moves the output by less than 2 mV. The bandwidth holds 250 MHz
+for a photodiode from 0.5 to 1.0 pF; at 1.2 pF it does not at the slow corners (see Results).
+
 The noise near the band edge is lowered by series inductive noise matching: an off-die 160 nH
 inductor between the 1 pF photodiode and the pad resonates with the diode capacitance near
 400 MHz (Ye Lu, "Design and Analysis of Low Noise Transimpedance Amplifiers for 10 Gb/s Optical
@@ -171,15 +176,17 @@ to the tables above.
 
 ![floorplan of the drawn blocks](doc/floorplan.png)
 
-Five blocks are drawn, each by a short Magic script of its own in `layout/` on the kit's device
+Six blocks are drawn, each by a short Magic script of its own in `layout/` on the kit's device
 generators (pictures: `make layout-png`). The floorplan above places them as the wire loads of
-`circuit/rx.spice` assume: the core filter below the core with its filtered lines on the edge
-that faces it, the post-amplifier right above the core's `out`, and the preamplifier and the
-StrongARM latch to its right. Nothing joins them yet.
+`circuit/rx.spice` assume: the load supply filter left of the core beside its load resistors,
+the core filter below the core with its filtered lines on the edge that faces it, the
+post-amplifier right above the core's `out`, and the preamplifier and the StrongARM latch to
+its right. Nothing joins them yet.
 
 | block | script | size (um) | matching |
 |---|---|---|---|
 | `rx_core` | `layout/rx_core.tcl` | 117.9 x 74.4 | input pair in a two-dimensional common centroid with dummies inside its ring; cascodes, followers, sinks and pfet sources as interdigitated pairs; Rf and loads interleaved with dummies |
+| `loadsup` | `layout/loadsup.tcl` | 101.2 x 91.9 | none needed; 49 identical MOS capacitor units in a 7 x 7 array with taps between them, the two 400 ohm resistors above |
 | `corefilter` | `layout/corefilter.tcl` | 77.2 x 41.9 | none needed; three 1 pF MIMs in a row on the edge that faces the core |
 | `postamp` | `layout/postamp.tcl` | 38.8 x 37.4 | mirror-symmetric; pair ABBABAAB with dummies, loads between dummies, the two 150 fF MIMs alike |
 | `preamp` | `layout/preamp.tcl` | 28.8 x 87.3 | pair ABBA over BAAB with dummies in a ring, load segments ABBA with dummies, tail in one row |
@@ -203,10 +210,10 @@ are driven through 1 kohm with 200 ps edges.
 
 | bench | what it runs | figures |
 |---|---|---|
-| ac | AC from the photodiode current to outp - outn at code 32, inductor in place and shorted, and in low gain | `zt_dbohm` at 1 MHz, `bw_mhz` at the first -3 dB crossing, `peaking_db`, the same with `_short` and with `_low`, and `gain_step_db` |
-| noise | `.noise` from 10 kHz to 250 MHz at code 40, inductor in place and shorted, and in low gain | `irn_na`, `irn_short_na`, `irn_low_na`, `match_db` (density at 250 MHz, shorted over in place) |
+| ac | AC from the photodiode current to outp - outn at code 32, inductor in place and shorted, and in low gain; 0.8 and 1.2 pF photodiodes in both gains | `zt_dbohm` at 1 MHz, `bw_mhz` at the first -3 dB crossing, `peaking_db`, the same with `_short` and with `_low`, `gain_step_db`, and `bw_08p_mhz`, `bw_12p_mhz`, `bw_low_08p_mhz`, `bw_low_12p_mhz` |
+| noise | `.noise` from 10 kHz to 250 MHz at code 40, inductor in place and shorted, in low gain, and with a 1.2 pF photodiode | `irn_na`, `irn_short_na`, `irn_low_na`, `irn_12p_na`, `match_db` (density at 250 MHz, shorted over in place) |
 | loop | Middlebrook double injection between each follower output and its Rf, the main loop in both gains; input impedance at `in` without the photodiode network | `pm_main_deg`, `pm_dummy_deg`, `pm_main_low_deg`, the smallest margin over every unity crossing; `zin_high_ohm`, `zin_low_ohm` at 398 MHz and `zin_ratio` |
-| step | 20 ns pulses with 200 ps edges: 10 uA in high gain, 40 and 4 uA in low gain | `overshoot_pct` and `overshoot_low_pct` of outp - outn over its settled pulse value, `linearity_low_db` (40 uA against ten times 4 uA) |
+| step | 20 ns pulses with 200 ps edges: 10 uA in high gain, 40 and 4 uA in low gain, and 10 and 40 uA with 0.8 and 1.2 pF photodiodes | `overshoot_pct` and `overshoot_low_pct` of outp - outn over its settled pulse value, `linearity_low_db` (40 uA against ten times 4 uA), `overshoot_08p_pct`, `overshoot_low_08p_pct`, `overshoot_12p_pct`, `overshoot_low_12p_pct` |
 | startup | `on` rising from a zero state, and a 10 us supply ramp with `on` high timed from vdd at 95% | `start_ns` to 5% of the final reference current, `settle_ns` to 0.3%, worst case |
 | pd | `en` low with the 50 MHz clock running into `rx_ctrl` as transistors in the kit's standard cells, synthesised from the RTL, dark and then with 18 uA of light | `idd_ua`, supply current of the receiver and the logic averaged over 0.5 us in the dark, the logic's share `idd_logic_ua`, and `in_light_v` under light |
 | dac | the DAC alone behind the bias block, code swept 0 to 63, `in` held at 0.62 V, in both gains | `dac_sink_ua` at code 0, `dac_source_ua` at code 63, `dac_lsb_ua`, `dac_dnl_lsb`, `dac_min_step_ua`, the half unit, the change of both full scales from 0.5 to 0.75 V, and the same with `_low` |
@@ -218,8 +225,10 @@ are driven through 1 kohm with 200 ps edges.
 | wake_low | the wake sequence in low gain and a 40 uA pulse, then `gain_lo` falls with `en` high, then a 400 uA, 20 ns pulse | `wake_low_ns`, `idd_low_ma`, `pulse_low_mv`, `offset_low_mv`, `held_offset_mv` and `held_code_kept` after the toggle, `recover_low_ns`, `in_peak_low_v`, `code_low_kept` |
 | cal_low | the cal sequence in low gain, 8 mismatch samples at every corner | `offset_low_mv`, `offset_raw_low_mv`, `code_low` |
 | ambient_low | the ambient sequence in low gain, with a 40 uA pulse on top | `offset_low_mv`, `offset_raw_low_mv`, `wake_low_ns`, `pulse_low_mv`, `code_low` |
-| supply | dark, code 32, both gains: supply to output from 1 kHz to 1 GHz, and 20 mV supply steps with 1 ns edges; no row holds it, and `make datasheet` runs it | `psr_1m_db`, `psr_100m_db`, `psr_peak_db`, `step_up_mv`, `step_down_mv`, and the same with `_low` |
+| supply | dark, code 32, both gains: supply to output from 1 kHz to 1 GHz, and 20 mV supply steps with 1 ns edges | `glitch_mv` and `glitch_low_mv` (larger of rise and fall), `psr_1m_db`, `psr_100m_db`, `psr_peak_db`, `step_up_mv`, `step_down_mv`, and the same with `_low` |
 | core_ac | `signoff/rx_core.toml`: the drawn core alone, from the photodiode network to `out` with the post-amplifier as its load | `bw_mhz` |
+| loadsup_ac | `signoff/loadsup.toml`: the load supply filter alone, driven from vdd, with both TIA loads as 0.83 kohm to 1.2 V | `corner_mhz` (-3 dB from vdd to vddl), `drop_mv` |
+| photodiode | `make photodiode`, outside CI: ac and noise with the photodiode swept from 0.5 to 1.5 pF in 0.1 pF steps | `bw_0p5_mhz` to `bw_1p5_mhz`, the same with `_low`, `irn_0p5_na` to `irn_1p5_na` |
 | corefilter_ac | `signoff/corefilter.toml`: the three bias filters, each driven through a 0 V probe on its bias line, with the core and input clamp as load | `ngate_mhz`, `pgate_mhz`, `cgate_mhz`, `slowest_mhz` |
 | postamp_ac | `signoff/postamp.toml`: the post-amplifier in high gain from `sig` - `ref` through 1.6 kohm each, the preamplifier and latch on its outputs, at 1.05 and 1.45 V and with the comparator on and off | `bw_mhz`, the lowest of the four, with the gain |
 | preamp_ac | `signoff/preamp.toml`: the preamplifier from inputs behind 131 ohm and 150 fF into the StrongARM latch | `gain_db`, `bw_mhz` |
@@ -235,8 +244,8 @@ measure leaves a figure undefined and voids the run. Each has known-answer cases
 
 | fragment | gives | used by |
 |---|---|---|
-| `bandwidth.ctl` | value at 1 MHz, first -3 dB crossing, peaking clamped at 0 | ac (twice), core_ac |
-| `overshoot.ctl` | base, settled value, peak and overshoot of a pulse | step |
+| `bandwidth.ctl` | value at 1 MHz, first -3 dB crossing, peaking clamped at 0 | ac (seven times), core_ac, photodiode |
+| `overshoot.ctl` | base, settled value, peak and overshoot of a pulse | step (seven times) |
 | `sequence.ctl` | enable edge, `fast`, `ready`, settled window and code of the last wake-up | wake, cal, ambient, overload, reenable |
 | `code.ctl` | code on d5 to d0 at a given time | sequence.ctl, overload |
 | `offset.ctl` | calibrated and raw offset windows | wake, cal, ambient, overload, reenable |
@@ -244,6 +253,7 @@ measure leaves a figure undefined and voids the run. Each has known-answer cases
 | `settle.ctl` | wake-up settling time and 10 uA pulse | wake, ambient, reenable |
 | `margin.ctl` | smallest phase margin over every unity crossing | loop |
 | `worst.ctl` | larger of two cases | startup |
+| `glitch.ctl` | larger excursion after a supply rise and after its fall, with its sign, and the larger magnitude | supply |
 
 ## Commands
 
@@ -258,7 +268,7 @@ The tests build everything from source and run `signoff run` on every configurat
 
 Both need [signoff](#sign-off), ngspice 45 with d_cosim (`ivlng.so`), Icarus Verilog, Yosys with
 its built-in `read_slang`, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`, which this
-machine provides. `make` draws the five blocks with Magic into `build/layout/` and
+machine provides. `make` draws the six blocks with Magic into `build/layout/` and
 synthesises `rx_ctrl` into `build/synth/rx_ctrl_cells.spice` before any bench runs. `.ci/run` installs the Debian
 and Python packages that are missing and runs `make test`, then prints `signoff/pending`.
 
@@ -266,10 +276,12 @@ Two runs outside CI record the design beyond the locked corners. `make crossings
 block's shortest bench at ten crossings of process, supply, temperature and passives
 (`doc/crossings.rst`), and `make mismatch` runs the cal and ambient benches over 64 mismatch
 samples at tt (`doc/mismatch.rst`). Both take `JOBS=N` for the number of cores. Both records
-predate the gain step and were not run again for it. `make datasheet RUN_NAME="..."` draws the
-plots and the characteristics tables of `doc/datasheet.rst` from the full run in
-`build/signoff/mazlit`, whose ac, noise, wake and model benches write the curves, and from the
-supply bench, which it runs itself at the four corners into `build/supply`.
+predate the gain step and were not run again for it. `make photodiode
+PHOTODIODE_RUN_NAME="..."` sweeps the photodiode from 0.5 to 1.5 pF at the four corners and
+writes `doc/datasheet/photodiode.rst` and its plot, and also takes `JOBS=N`. `make datasheet
+RUN_NAME="..."` draws the plots and the characteristics tables of `doc/datasheet.rst` from the
+full run in `build/signoff/mazlit`, whose ac, noise, supply, wake and model benches write the
+curves.
 
 ## Sign-off
 
@@ -289,7 +301,7 @@ item that failed stands in `signoff/pending` with its reason.
 | `bench/` | ngspice decks, the input network and the co-simulation wrapper of the logic |
 | `model/` | the Python model of offsets and noise, run as the model bench |
 | `signoff/` | the configurations of the receiver and of each drawn block, the locked limits and the pending list |
-| `crossings/`, `mismatch/` | the configurations of the two runs outside CI |
+| `crossings/`, `mismatch/`, `photodiode/` | the configurations of the three runs outside CI |
 | `flow/` | the OpenROAD flow script for `rx_ctrl` on sky130hd |
 | `tests/` | known-answer tests of the measurement fragments, the model and the scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet with its generator and plots, the model's notes, design notes, design failures, the review table, the layout notes and the records of the crossings and mismatch runs |
