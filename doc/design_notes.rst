@@ -698,12 +698,12 @@ therefore the loads: above the loop bandwidth ``out`` follows the supply through
 dummy's ``dout`` does the same, and ``ref`` sees ``dout`` only behind its 0.6 MHz filter.
 
 Only the two load resistors now hang from ``vddl``, which ``loadsup`` makes from vdd through
-200 ohm (two 400 ohm res_high_po segments in parallel) with 47 pF of nfet_01v8 gate to vss, a
-time constant of 9.4 ns at tt. Every pfet, well, header and bias line stays on vdd, so no bias
+200 ohm (two 400 ohm res_high_po segments in parallel) with 46.5 pF of nfet_01v8 gate to vss, a
+time constant of 9.3 ns at tt. Every pfet, well, header and bias line stays on vdd, so no bias
 crosses into the filtered node and the drop costs no Vsg. The filter also needs no amplifier
-and no bias of its own. The glitch in high gain fell from 5.5 mV to 1.20 mV at tt and from 6.8
-to 1.40 mV at ss_hot, and in low gain from 1.5 to 0.52 mV at tt (full run of the README
-results, against the supply run of 312b8a8).
+and no bias of its own. The glitch in high gain fell from 5.5 mV to 1.19 mV at tt and from 6.8
+to 1.39 mV at ss_hot, and in low gain from 1.5 to 0.52 mV at tt (release run of f5cd725 in the
+README results, against the supply run of 312b8a8).
 
 The drop across the 200 ohm comes off the load current, because the loop holds ``out`` at
 ``in`` plus the follower's Vgs. On its own it took the drawn core's row core_bandwidth to
@@ -715,7 +715,7 @@ back to 271.3 MHz. The drop falls hardest on the fast corners, where the load cu
 largest, so the input device current spreads less over the corners than before.
 
 Operating point of both receivers at each corner (scratch operating point on the extracted
-blocks, working tree of the full run below):
+blocks of 1b73368, whose circuits differ from f5cd725 only in how the decoupling is drawn):
 
 .. list-table::
    :header-rows: 1
@@ -745,12 +745,12 @@ The cost, against the release:
 
 - current: the active current at tt is 2.608 mA against 2.610 mA, since the 15% more source
   current replaces the load current that the drop removes;
-- area: ``loadsup`` is 101.2 x 91.9 um, about as large as the core, most of it the 49 units of
+- area: ``loadsup`` is 100.9 x 91.9 um, about as large as the core, most of it the 49 units of
   MOS capacitance;
 - headroom: ``vddl`` sits 0.22 V above ``out`` at ss_cold in high gain and 0.19 V in low gain,
-  against 0.27 V before. The load current there is what the loop leaves, so the bandwidth and
-  the ``lowgain_bandwidth`` row carry the cost (262.1 and 254.2 MHz at ss_cold, against 277.9
-  and 271.0);
+  out of the 0.27 V from vdd to ``out``. The load current there is what the loop leaves, so the
+  bandwidth rows carry the cost (262.1 and 254.2 MHz at ss_cold in high and low gain, against
+  277.9 and 271.0 MHz at 312b8a8);
 - Vsg: none. The sources, headers and clamp keep their gates against the vdd that they sit on
   (1.30 V at ss_cold in both gains).
 
@@ -800,8 +800,8 @@ beside them. Extraction takes about 1 point more overshoot in high gain and 2 in
      - 231 / 223
      - 6.2 / 11.0
      - 8.3 / 10.8
-   * - built: 200 ohm, sources raised 15% (extracted, full run)
-     - 221.2 / 214.4
+   * - built: 200 ohm, sources raised 15% (extracted, release run of f5cd725)
+     - 221.2 / 214.5
      - 8.9 / 14.9
      - 9.9 / 12.5
 

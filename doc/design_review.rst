@@ -246,7 +246,7 @@ yet, the last column says so, and the item stands in ``signoff/pending``.
      - Minor errors of the plan: the decoupling time constant for 1 mV is 5 to 8 ns, not
        20 ns; the decoupling had no area line; and several figures of the calibration budget.
      - minor
-     - the load supply filter is built at 9.4 ns (200 ohm, 47 pF of nfet_01v8 gate) and drawn
-       as its own block of 9298 um2 beside the core; the calibration figures are open with
+     - the load supply filter is built at 9.3 ns (200 ohm, 46.5 pF of nfet_01v8 gate) and drawn
+       as its own block of 9271 um2 beside the core; the calibration figures are open with
        the calibration loop
      - ``signoff/loadsup.toml``, row loadsup_corner; rows supply_step and lowgain_supply_step

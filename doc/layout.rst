@@ -57,9 +57,9 @@ places the blocks in the picture at these origins.
      - 93, 98
      - right of the preamplifier, inputs on its bottom edge
    * - loadsup
-     - 101.2 x 91.9
+     - 100.9 x 91.9
      - -104.5, -35.5
-     - left of the core, 2.5 um clear, with its ``vddl`` bus at the height of the core's
+     - left of the core, 3.6 um clear, with its ``vddl`` bus at the height of the core's
        ``vddl`` port
 
 .. list-table:: Wire loads of ``circuit/rx.spice`` between drawn blocks
@@ -95,7 +95,7 @@ places the blocks in the picture at these origins.
      - 3 each
    * - vddl
      - core ``vddl`` port to the right end of the load supply's ``vddl`` bus
-     - 7
+     - 8
      - 1
 
 The lines from the bias block, the DAC and the clamp (``in``, ``nbias``, ``pbias``, ``vcas``)
@@ -106,7 +106,7 @@ post-amplifier's own ``sig`` wiring (2.9 fF) is now in its extraction. ``out`` t
 where the first estimate was 21.0 + 6 fF.
 
 The load supply is placed left of the core, beside the loads, and ``vddl`` runs straight for
-7 um from the core's port to the end of the load supply's bus. The wire carries the 1.1 mA of
+8 um from the core's port to the end of the load supply's bus. The wire carries the 1.1 mA of
 both loads at ff_hot and should be as wide as the core's 0.8 um strap. Its 1 fF estimate is
 negligible beside the 47 pF on the net.
 
@@ -328,7 +328,7 @@ DRC, LVS and the core's own row
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff run signoff/rx_core.toml -j 2`` (kind analog, the four locked corners) ended in
-SIGNOFF PASS on the commit that moved the loads to ``vddl``:
+SIGNOFF PASS at commit f5cd725, with the loads on ``vddl``:
 
 - drc: no errors in the kit's KLayout deck or in Magic's full rules. Density and antenna rules
   were not run.
@@ -513,12 +513,12 @@ Load supply filter (loadsup)
 
 The two TIA loads hang from ``vddl``, which ``loadsup`` makes from vdd through 200 ohm with
 47 pF to vss. A step on vdd thus reaches ``out`` and ``dout`` slowly and equally, and the
-differential output sees little of it. ``layout/loadsup.tcl`` draws the block in 101.2 um by
-91.9 um (9298 um\ :sup:`2`). From bottom to top:
+differential output sees little of it. ``layout/loadsup.tcl`` draws the block in 100.9 um by
+91.9 um (9271 um\ :sup:`2`). From bottom to top:
 
 - the vss bus along the bottom edge,
-- the decoupling array, 7 rows of 7 nfet_01v8 units (w=10 l=4 nf=3) inside a substrate ring,
-  with drain, source and body on vss and the gate on ``vddl``,
+- the decoupling array, 7 rows of 7 nfet_01v8 units (one finger, w=10 l=12) inside a substrate
+  ring, with drain, source and body on vss and the gate on ``vddl``,
 - the ``vddl`` bus,
 - the series resistor, two res_high_po segments (w=5.73 l=5.77, 400 ohm each) side by side,
   with their ``vddl`` heads on the bus and their vdd heads under a metal3 vdd strap.
@@ -541,7 +541,10 @@ differential output sees little of it. ``layout/loadsup.tcl`` draws the block in
      - bus along the bottom edge
 
 Nothing here needs matching beyond identical units. LVS merges the 49 units into the schematic's
-one device (w=1470 nf=147) and matches 3 devices and 3 ports. The resistor is drawn as two
+one device (w=490 nf=49) and matches 3 devices and 3 ports. Each unit is one long finger
+because the extraction gives every finger a MOSFET of its own in every receiver of every
+bench. The first drawing, 49 units of three 4 um fingers, put 147 devices into each receiver
+and made a supply bench run 18% longer than with the schematic's one device. The resistor is drawn as two
 segments in parallel to keep the 1.1 mA of both loads at ff_hot under 0.1 mA per um of width.
 
 Every row of units has a metal2 vss strap over the diffusion, tied to every stripe, and a
@@ -553,17 +556,15 @@ the vss bus below and the ``vddl`` bus above. Each resistor head has via1 and vi
 A p tap sits in every gap between units of a row, on the row's vss strap. The ring alone would
 leave the inner units more than 15 um from a tap, which breaks LU.2.
 
-The extraction puts 545 fF of wiring on ``vddl``, almost all of it to vss. An AC run of the
-extracted block at 100 kHz, with ``vddl`` driven and vdd held, gave 47.0 pF at tt, ss_cold and
-ff_hot, and 199.8, 222.5 and 176.2 ohm from vdd to ``vddl``. The time constant is thus 9.4 ns
-at tt.
+The extraction puts 381.6 fF of wiring on the block. An AC run of the extracted block at
+100 kHz, with ``vddl`` driven and vdd held, gave 46.5 pF at tt, ss_cold and ff_hot, and 199.8,
+222.5 and 176.2 ohm from vdd to ``vddl``. The time constant is thus 9.3 ns at tt.
 
 The row ``loadsup_corner`` of ``signoff/loadsup.toml`` holds the -3 dB corner from vdd to
 ``vddl`` at 30 MHz or less, with both loads as 0.83 kohm to ``out`` held at 1.2 V. A faster
 corner would let a 20 mV supply step with a 1 ns edge through to ``out``. The bench also prints
-the DC drop from vdd to ``vddl``. ``signoff run signoff/loadsup.toml -j 2`` ended in SIGNOFF
-PASS (no DRC errors, LVS matched, 549.2 fF of wiring over all nets) on the commit that drew the
-block, and gave:
+the DC drop from vdd to ``vddl``. ``signoff run signoff/loadsup.toml`` ended in SIGNOFF PASS
+(no DRC errors, LVS matched, 381.6 fF of wiring over all nets) at commit f5cd725, and gave:
 
 .. list-table::
    :header-rows: 1
@@ -572,16 +573,16 @@ block, and gave:
      - loadsup_corner (MHz)
      - drop (mV)
    * - tt
-     - 20.97
+     - 21.18
      - 116.4
    * - ss_cold
-     - 19.24
+     - 19.43
      - 105.7
    * - ss_hot
-     - 18.70
+     - 18.88
      - 109.6
    * - ff_hot
-     - 23.24
+     - 23.49
      - 122.6
 
 Post-amplifier (postamp)

@@ -68,7 +68,8 @@ the cascode and source on the drain (:math:`C_g'`).
      - ``.noise`` of the three devices with ``out`` held, input-referred
    * - :math:`S_{load}`, :math:`G_m`
      - TIA load resistor, gate to ``out`` transconductance
-     - ``.noise`` of the resistor into a held ``out``, AC of the three devices
+     - ``.noise`` of the resistor from the ``vddl`` level into a held ``out``, AC of the three
+       devices
    * - :math:`S_{rf}`, :math:`G_{rf}`, :math:`C_{rf}`
      - Rf
      - ``.noise`` and AC of Rf between held ``fbm`` and ``in`` levels
@@ -150,7 +151,8 @@ With ``cal`` low after the search, the residual offset is
      - ratio of the two DC slopes of the same sweep
    * - :math:`\Delta V_{tia}`, :math:`V_{pa}`
      - TIA pair and follower offset (``out`` - ``ref``), post-amplifier offset
-     - ``offsets`` deck, 16 copies of the extracted core and post-amplifier with mismatch
+     - ``offsets`` deck, 16 copies of the extracted core, its load supply and post-amplifier
+       with mismatch
    * - :math:`b_i`, :math:`I_{sink}`
      - nominal bit and sink currents
      - code sweep 0 to 63 of the DAC with its bias, ``in`` level held

@@ -56,121 +56,152 @@ Receivers", Chapter 4.4.2). Every bench that sees the input also runs with the i
 The datasheet for integrators is [doc/datasheet.rst](doc/datasheet.rst). It holds the pins, operating conditions,
 wake-up sequence, the electrical characteristics over the four corners and the main curves.
 
-Every figure below comes from the full `signoff run signoff/mazlit.toml` of commit 312b8a8 on
-2026-12-22, SIGNOFF PASS with spec 47 of 47 and faults 5 of 5, and from the runs of the five
-block configurations at the same commit, each SIGNOFF PASS. The corners are the four locked
+Every figure below comes from the full `signoff run signoff/mazlit.toml --release` of commit
+f5cd725 on 2026-12-23, in the clean clone where `.ci/run` had just run, and from the runs of the
+six block configurations in that `.ci/run`, each SIGNOFF PASS. The corners are the four locked
 ones (tt 1.8 V 27 C, ss_cold 1.7 V -20 C, ss_hot 1.7 V 85 C, ff_hot 1.9 V 85 C, with the kit's
-resistor and capacitor corners). The last column says which netlist made the figure. "Five
-blocks extracted" means that the run simulated the extracted core, core filter, post-amplifier,
-preamplifier and StrongARM latch from their drawn layouts, with the bias block, the DAC, the
-input clamp and the wires between blocks as schematic. signoff prints these rows as "met on
-the schematic" because those blocks of the same netlist are schematic, while the run's
-`cells.spice` holds the extracted ones. Every row is met, and `signoff/pending` is empty.
+resistor and capacitor corners). The last column says which netlist made the figure. "Six blocks
+extracted" means that the run simulated the extracted core, load supply filter, core filter,
+post-amplifier, preamplifier and StrongARM latch from their drawn layouts, with the bias block,
+the DAC, the input clamp and the wires between blocks as schematic. signoff prints these rows as
+"met on the schematic" because those blocks of the same netlist are schematic, while the run's
+`cells.spice` holds the extracted ones. Every locked row is met. Of the rows of the project's
+own, three photodiode-range rows are not met and stand in `signoff/pending` with their best
+figures (see the last table).
 
 | row | limit | worst | where | range over corners | netlist |
 |---|---|---|---|---|---|
-| transimpedance at 1 MHz | at least 66 dBohm | 71.1 dBohm | ff_hot | 71.1 to 74.5 | five blocks extracted |
-| -3 dB bandwidth | at least 250 MHz | 277.9 MHz | ss_cold | 277.9 to 652.3 | five blocks extracted |
-| input-referred noise, 10 kHz to 250 MHz | at most 100 nA rms | 53.0 nA rms | ss_hot |  | five blocks extracted |
-| offset after calibration, 16 mismatch samples a corner | within 6 mV | -3.21 mV | ff_hot sample 3 | -3.21 to 3.09 | five blocks extracted |
-| wake-up to within 5 mV | at most 2000 ns | 1490 ns | ss_hot | 1451 to 1490 | five blocks extracted |
-| active supply current | at most 4.5 mA | 2.61 mA | tt |  | five blocks extracted |
-| power-down supply current, clock running, logic as standard cells | at most 3 uA | 0.111 uA | ff_hot |  | five blocks extracted, logic in cells |
-| pulse for 10 uA after calibration, typical | at least 20 mV | 44.1 mV | tt |  | five blocks extracted |
-| pulse for 10 uA after calibration | at least 20 mV | 35.6 mV | ff_hot | 35.6 to 52.0 | five blocks extracted |
-| main TIA phase margin, -20 and 85 C | at least 45 deg | 50.2 deg | tt temp=-20 | 50.2 to 58.5 | five blocks extracted |
-| dummy TIA phase margin, -20 and 85 C | at least 45 deg | 59.3 deg | ff_hot temp=-20 | 59.3 to 65.4 | five blocks extracted |
-| bias start-up to 5% | at most 1000 ns | 354.1 ns | ss_cold | 234.9 to 354.1 | five blocks extracted |
-| model against transistors, integrated noise | at most 1.5 dB | 0.125 dB | ss_hot | 0.0666 to 0.125 | model and five blocks extracted |
+| transimpedance at 1 MHz | at least 66 dBohm | 71.1 dBohm | ff_hot | 71.1 to 74.6 | six blocks extracted |
+| -3 dB bandwidth | at least 250 MHz | 262.1 MHz | ss_cold | 262.1 to 649.5 | six blocks extracted |
+| input-referred noise, 10 kHz to 250 MHz | at most 100 nA rms | 53.0 nA rms | ss_hot |  | six blocks extracted |
+| offset after calibration, 16 mismatch samples a corner | within 6 mV | -3.15 mV | ff_hot sample 16 | -3.15 to 2.68 | six blocks extracted |
+| wake-up to within 5 mV | at most 2000 ns | 1490 ns | ss_hot | 1451 to 1490 | six blocks extracted |
+| active supply current | at most 4.5 mA | 2.61 mA | tt |  | six blocks extracted |
+| power-down supply current, clock running, logic as standard cells | at most 3 uA | 0.111 uA | ff_hot |  | six blocks extracted, logic in cells |
+| pulse for 10 uA after calibration, typical | at least 20 mV | 44.3 mV | tt |  | six blocks extracted |
+| pulse for 10 uA after calibration | at least 20 mV | 35.7 mV | ff_hot | 35.7 to 52.3 | six blocks extracted |
+| main TIA phase margin, -20 and 85 C | at least 45 deg | 51.3 deg | tt temp=-20 | 51.3 to 59.1 | six blocks extracted |
+| dummy TIA phase margin, -20 and 85 C | at least 45 deg | 60.0 deg | ff_hot temp=-20 | 60.0 to 65.8 | six blocks extracted |
+| bias start-up to 5% | at most 1000 ns | 355.0 ns | ss_cold | 234.6 to 355.0 | six blocks extracted |
+| model against transistors, integrated noise | at most 1.5 dB | 0.144 dB | ss_hot | 0.0857 to 0.144 | model and six blocks extracted |
 | DAC current from `in` at code 0 | at least 20 uA | 22.8 uA | ss_cold | 22.8 to 39.5 | schematic (bias and DAC) |
 | DAC current into `in` at code 63 | at least 19.4 uA | 22.0 uA | ss_cold | 22.0 to 38.0 | schematic (bias and DAC) |
-| smallest DAC step | at least 0.1 uA | 0.704 uA | ss_cold | 0.704 to 1.20 | schematic (bias and DAC) |
-| offset with 18 uA of ambient light | within 6 mV | 1.90 mV | tt | -1.74 to 1.90 | five blocks extracted |
-| wake-up with 18 uA of ambient light | at most 2000 ns | 1490 ns | ss_hot | 1446 to 1490 | five blocks extracted |
-| pulse on 18 uA of ambient light | at least 20 mV | 35.7 mV | ff_hot | 35.7 to 52.1 | five blocks extracted |
-| recovery from a 100 uA, 20 ns pulse | at most 30 ns | 12.6 ns | ss_hot | 7.53 to 12.6 | five blocks extracted |
-| code kept through the 100 uA pulse | kept | kept |  | every corner | five blocks extracted |
-| peak of `in` in the 100 uA pulse | below 1.2 V | 0.924 V | ss_cold | 0.78 to 0.924 | five blocks extracted |
-| offset after a search cut short by `en` | within 6 mV | 1.64 mV | ss_cold | -1.32 to 1.64 | five blocks extracted |
-| wake-up from the second rising edge of `en` | at most 2000 ns | 1480 ns | ss_hot | 1441 to 1480 | five blocks extracted |
-| model offset after calibration, mean + 3 sigma over 5000 bursts | at most 6 mV | 5.75 mV | ff_hot | 4.39 to 5.75 | model on five blocks extracted |
-| noise matching at 250 MHz (stretch) | at least 1 dB | 1.79 dB | ss_hot | 1.79 to 2.04 | five blocks extracted |
-| overshoot for a 10 uA pulse (stretch) | at most 10% | 6.05% | ff_hot | 4.05 to 6.05 | five blocks extracted |
-| logic bench failures | 0 | 0 | RTL | | RTL in Icarus |
-| outputs unknown after reset | 0 | 0 | RTL | | RTL in Icarus |
-| flow setup slack, slow and fast, 5% derate | at least 0 ns | 12.93 ns | sky130hd | | routed logic |
-| flow hold slack, slow and fast, 5% derate | at least 0 ns | 0.095 ns | sky130hd | | routed logic |
-| routing and DRC violations of the flow | 0 | 0 | sky130hd | | routed logic |
+| smallest DAC step | at least 0.1 uA | 0.704 uA | ss_cold | 0.704 to 1.2 | schematic (bias and DAC) |
+| offset with 18 uA of ambient light | within 6 mV | 1.81 mV | tt | -1.75 to 1.81 | six blocks extracted |
+| wake-up with 18 uA of ambient light | at most 2000 ns | 1490 ns | ss_hot | 1446 to 1490 | six blocks extracted |
+| pulse on 18 uA of ambient light | at least 20 mV | 35.8 mV | ff_hot | 35.8 to 52.5 | six blocks extracted |
+| recovery from a 100 uA, 20 ns pulse | at most 30 ns | 15.0 ns | ss_cold | 7.6 to 15.0 | six blocks extracted |
+| code kept through the 100 uA pulse | kept | kept |  | every corner | six blocks extracted |
+| peak of `in` in the 100 uA pulse | below 1.2 V | 0.922 V | ss_cold | 0.779 to 0.922 | six blocks extracted |
+| offset after a search cut short by `en` | within 6 mV | 1.61 mV | ss_cold | -1.36 to 1.61 | six blocks extracted |
+| wake-up from the second rising edge of `en` | at most 2000 ns | 1480 ns | ss_hot | 1441 to 1480 | six blocks extracted |
+| model offset after calibration, mean + 3 sigma over 5000 bursts | at most 6 mV | 5.83 mV | ff_hot | 4.35 to 5.83 | model on six blocks extracted |
+| noise matching at 250 MHz (stretch) | at least 1 dB | 1.8 dB | ss_hot | 1.8 to 2.03 | six blocks extracted |
+| overshoot for a 10 uA pulse (stretch) | at most 10% | 4.74% | ff_hot | 3.69 to 4.74 | six blocks extracted |
+| logic bench failures | 0 | 0 | RTL |  | RTL in Icarus |
+| outputs unknown after reset | 0 | 0 | RTL |  | RTL in Icarus |
+| flow setup slack, slow and fast, 5% derate | at least 0 ns | 12.9 ns | sky130hd |  | routed logic |
+| flow hold slack, slow and fast, 5% derate | at least 0 ns | 0.095 ns | sky130hd |  | routed logic |
+| routing and DRC violations of the flow | 0 | 0 | sky130hd |  | routed logic |
 
 The low-gain state has rows of the project's own, held at the four corners by the same run:
 
 | row | limit | worst | where | range over corners | netlist |
 |---|---|---|---|---|---|
-| gain step, transimpedance at 1 MHz high minus low | 11 to 13 dB | 11.5 dB | ff_hot | 11.5 to 12.0 | five blocks extracted |
-| low-gain -3 dB bandwidth | at least 250 MHz | 271.0 MHz | ss_cold | 271.0 to 650.3 | five blocks extracted |
-| low-gain main TIA phase margin, -20 and 85 C | at least 45 deg | 55.6 deg | tt temp=-20 | 55.6 to 63.0 | five blocks extracted |
-| low-gain input impedance over high-gain at 398 MHz | at least 0.9 | 0.91 | ss_cold temp=85 | 0.91 to 0.942 | five blocks extracted |
-| low-gain overshoot for a 40 uA pulse | at most 10% | 9.14% | tt | 5.67 to 9.14 | five blocks extracted |
-| low-gain pulse at 40 uA against ten times 4 uA | within 1 dB | 0.17 dB | ss_hot | -0.0285 to 0.17 | five blocks extracted |
-| low-gain input-referred noise | at most 200 nA rms | 73.5 nA rms | ss_hot |  | five blocks extracted |
-| low-gain offset after calibration, 8 mismatch samples a corner | within 6 mV | -2.01 mV | ff_hot sample 7 | -2.01 to 1.61 | five blocks extracted |
-| low-gain wake-up to within 5 mV | at most 2000 ns | 1488 ns | tt | 1448 to 1488 | five blocks extracted |
-| offset after `gain_lo` falls with `en` high | within 6 mV | 1.07 mV | ss_cold | -0.669 to 1.07 | five blocks extracted |
-| code kept after `gain_lo` falls with `en` high | kept | kept |  | every corner | five blocks extracted |
-| low-gain offset with 18 uA of ambient light | within 6 mV | -0.718 mV | ss_hot | -0.718 to 0.712 | five blocks extracted |
-| low-gain recovery from a 400 uA, 20 ns pulse | at most 30 ns | 8.43 ns | ss_hot | 7.83 to 8.43 | five blocks extracted |
-| peak of `in` in the low-gain 400 uA pulse | below 1.2 V | 1.08 V | ss_hot | 1.01 to 1.08 | five blocks extracted |
+| gain step, transimpedance at 1 MHz high minus low | 11 to 13 dB | 11.5 dB | ff_hot | 11.5 to 12.0 | six blocks extracted |
+| low-gain -3 dB bandwidth | at least 250 MHz | 254.2 MHz | ss_cold | 254.2 to 646.4 | six blocks extracted |
+| low-gain main TIA phase margin, -20 and 85 C | at least 45 deg | 56.7 deg | tt temp=-20 | 56.7 to 67.4 | six blocks extracted |
+| low-gain input impedance over high-gain at 398 MHz | at least 0.9 | 0.907 | ss_cold temp=85 | 0.907 to 0.939 | six blocks extracted |
+| low-gain overshoot for a 40 uA pulse | at most 10% | 8.56% | tt | 6.15 to 8.56 | six blocks extracted |
+| low-gain pulse at 40 uA against ten times 4 uA | within 1 dB | 0.163 dB | ss_hot | -0.0398 to 0.163 | six blocks extracted |
+| low-gain input-referred noise | at most 200 nA rms | 73.5 nA rms | ss_hot |  | six blocks extracted |
+| low-gain offset after calibration, 8 mismatch samples a corner | within 6 mV | -2.26 mV | ss_hot sample 4 | -2.26 to 1.79 | six blocks extracted |
+| low-gain wake-up to within 5 mV | at most 2000 ns | 1488 ns | tt | 1448 to 1488 | six blocks extracted |
+| offset after `gain_lo` falls with `en` high | within 6 mV | 1.05 mV | ss_cold | -0.686 to 1.05 | six blocks extracted |
+| code kept after `gain_lo` falls with `en` high | kept | kept |  | every corner | six blocks extracted |
+| low-gain offset with 18 uA of ambient light | within 6 mV | -0.767 mV | ss_hot | -0.767 to 0.713 | six blocks extracted |
+| low-gain recovery from a 400 uA, 20 ns pulse | at most 30 ns | 9.38 ns | ss_hot | 8.01 to 9.38 | six blocks extracted |
+| peak of `in` in the low-gain 400 uA pulse | below 1.2 V | 1.08 V | ss_hot | 1.01 to 1.08 | six blocks extracted |
 | low-gain DAC current from `in` at code 0 | at least 40 uA | 45.6 uA | ss_cold | 45.6 to 78.9 | schematic (bias and DAC) |
 | low-gain DAC current into `in` at code 63 | at least 40 uA | 43.9 uA | ss_cold | 43.9 to 76.1 | schematic (bias and DAC) |
 | smallest low-gain DAC step | at least 0.1 uA | 1.41 uA | ss_cold | 1.41 to 2.39 | schematic (bias and DAC) |
 
+The photodiode range and the supply step have rows of the project's own in the same run. The
+three rows marked pending are missed and stand in `signoff/pending`:
+
+| row | limit | worst | where | range over corners | netlist |
+|---|---|---|---|---|---|
+| -3 dB bandwidth, 0.8 pF photodiode | at least 250 MHz | 320.1 MHz | ss_cold | 320.1 to 728.2 | six blocks extracted |
+| -3 dB bandwidth, 1.2 pF photodiode (pending) | at least 250 MHz | 221.2 MHz | ss_cold | 221.2 to 482.9 | six blocks extracted |
+| low-gain -3 dB bandwidth, 0.8 pF photodiode | at least 250 MHz | 312.8 MHz | ss_cold | 312.8 to 721.3 | six blocks extracted |
+| low-gain -3 dB bandwidth, 1.2 pF photodiode (pending) | at least 250 MHz | 214.5 MHz | ss_cold | 214.5 to 534.1 | six blocks extracted |
+| overshoot for a 10 uA pulse, 0.8 pF photodiode | at most 10% | 9.88% | ff_hot | 6.19 to 9.88 | six blocks extracted |
+| low-gain overshoot for a 40 uA pulse, 0.8 pF photodiode (pending) | at most 10% | 14.9% | tt | 8.22 to 14.9 | six blocks extracted |
+| input-referred noise, 1.2 pF photodiode | at most 100 nA rms | 56.0 nA rms | ss_hot |  | six blocks extracted |
+| glitch of a 20 mV supply rise and fall with 1 ns edges | at most 2 mV | 1.39 mV | ss_hot | 0.802 to 1.39 | six blocks extracted |
+| low-gain glitch of a 20 mV supply rise and fall with 1 ns edges | at most 1 mV | 0.598 mV | ss_hot | 0.401 to 0.598 | six blocks extracted |
+
 Each drawn block has a configuration of its own with one row on the block alone, extracted, at
-the four corners. All five are DRC clean in the kit's KLayout deck and in Magic's full rules
+the four corners. All six are DRC clean in the kit's KLayout deck and in Magic's full rules
 and match their schematics in LVS.
 
 | configuration | row | limit | worst | where | range over corners |
 |---|---|---|---|---|---|
-| `signoff/rx_core.toml` | core bandwidth to `out`, post-amplifier on `out` | at least 250 MHz | 284 MHz | ss_cold | 284 to 647 |
+| `signoff/rx_core.toml` | core bandwidth to `out`, post-amplifier on `out`, `vddl` from 200 ohm and 40 pF | at least 250 MHz | 271 MHz | ss_cold | 271 to 644 |
+| `signoff/loadsup.toml` | -3 dB corner from vdd to `vddl`, both loads as 0.83 kohm to 1.2 V | at most 30 MHz | 23.5 MHz | ff_hot | 18.9 to 23.5 |
 | `signoff/corefilter.toml` | lowest corner of the `ngate`, `pgate` and `cgate` filters, core and clamp as load | at least 1.5 MHz | 2.08 MHz | ss_hot | 2.08 to 3.17 |
 | `signoff/postamp.toml` | post-amplifier bandwidth with its 150 fF loads and the preamplifier | at least 1000 MHz | 1652 MHz | ss_hot | 1652 to 2124 |
 | `signoff/preamp.toml` | preamplifier bandwidth into the StrongARM latch | at least 65 MHz | 86.5 MHz | ss_hot | 86.5 to 120 |
 | `signoff/strongarm.toml` | decision time at 1 mV, worse of both signs | at most 10 ns | 6.57 ns | ss_cold | 2.79 to 6.57 |
 
-The six planted faults are caught in the same runs:
+The seven planted faults are caught in the same runs:
 
 | fault | slip | caught by |
 |---|---|---|
+| `loads_on_vdd` | the core's load supply pin tied to `vdd` at the top level instead of `vddl` | supply_step, 6.64 mV at ss_cold (fails at all four corners) |
 | `dac_short_bit5` | bit 5 of the DAC drawn with 16 units | dac_monotonic, -1.89 uA at ff_hot |
 | `dac_low_sink_polarity` | the DAC's low-gain sink switched by `lob` instead of `lowon` | dac_sink_low, 22.8 uA at ss_cold (fails at all four corners) |
-| `comparator_pair_minimum` | preamp input pair drawn and netlisted at l=0.15 instead of 1.2 | model_offset, 15.1 mV at ff_hot (fails at all four corners) |
-| `layout_out_beside_in` | `out` routed beside `in` in the drawn core | bandwidth, 239 MHz at ss_cold |
+| `comparator_pair_minimum` | preamp input pair drawn and netlisted at l=0.15 instead of 1.2 | model_offset, 15.0 mV at ff_hot (fails at all four corners) |
+| `layout_out_beside_in` | `out` routed beside `in` in the drawn core | bandwidth, 227 MHz at ss_cold |
 | `logic_ready_early` | `ready` raised with the last strobe, one cycle early | logic_bench, 512 failures |
 | `strongarm_latch_asymmetric` (`signoff/strongarm.toml`) | one latch node's strap carried 1.33 um past its twin's | latch_decide, 20 ns ("no decision") at all four corners |
 
-Against the run with only the core drawn (commit db5d789), the post-amplifier's 3.5 um lvt
-fingers take 0.26 dB of gain, so the transimpedance at ff_hot moved from 71.2 to 71.1 dBohm,
-the typical pulse from 45.4 to 44.1 mV and the gain step from 11.7 to 11.5 dB. Its extracted
-tails lift the low-gain response, which raised the low-gain overshoot at tt from 8.62 to 9.14%
-and the low-gain bandwidth from 265.6 to 271.0 MHz. The model's offset row moved from 5.34 mV
-(ss_hot) to 5.75 mV (ff_hot), because the comparator's fixed-seed draws fell on other devices.
-The design notes ("Drawn blocks") give every row that moved and its cause. The supply bench,
-which no row holds, is run by `make datasheet`, and its figures on the datasheet come from its
-run at 312b8a8 beside the full run.
+Against the release of 312b8a8, the loads' filter and the 15% more source current moved the
+rows below by more than their printed digits (design notes, "Front end for real photodiodes and
+supplies"):
 
-`.ci/run` in a fresh clone of commit 23da252 with `shared` beside it, started with no HOME and
-CI=true, was green: every configuration in `signoff/` was SIGNOFF PASS, every figure of the
-receiver equal to the tables above, and `make test` took 1262 s (21.0 minutes) on 8 cores with
-exit 0. The same run on commit 8a35f82, whose layout scripts write the same GDS through one
-shared procedure, was green with the same figures but took 1582 s (26.4 minutes): the
-receiver's spec stage took 1049 s against 798 s, with the same benches and figures. We did not trace
-the difference further. A third run, on c2e36a8, was green with the same figures in 1513 s
-(25.2 minutes), so CI does not stay under 25 minutes with margin. The commits after
-312b8a8 change only documents, `.ci/run` and that procedure. `.ci/run` now gives Magic a
-scratch HOME because Magic crashes at start-up without one.
+| row | 312b8a8 | f5cd725 | cause |
+|---|---|---|---|
+| bandwidth, ss_cold | 277.9 MHz | 262.1 MHz | the filter's drop takes load current off the input device; the 15% more source current gives most of it back |
+| low-gain bandwidth, ss_cold | 271.0 MHz | 254.2 MHz | the same |
+| low-gain input impedance ratio, ss_cold at 85 C | 0.910 | 0.907 | the same |
+| overshoot for 10 uA, ff_hot (stretch) | 6.05% | 4.74% | the drop falls hardest on the fast corners, where Zin was lowest |
+| low-gain overshoot for 40 uA, tt | 9.14% | 8.56% | the same |
+| main TIA phase margin, tt at -20 C | 50.2 deg | 51.3 deg | the same |
+| recovery from 100 uA | 12.6 ns (ss_hot) | 15.0 ns (ss_cold) | moved with this change; not traced further |
+| offset, 16 samples a corner | -3.21 to 3.09 mV | -3.15 to 2.68 mV | other mismatch draws, since the netlist holds other devices |
+| low-gain offset, 8 samples a corner | -2.01 to 1.61 mV | -2.26 to 1.79 mV | the same |
+| model offset, mean + 3 sigma | 5.75 mV (ff_hot) | 5.83 mV (ff_hot) | the same; 0.17 mV of margin, which the calibration-loop work addresses |
 
-The release run, `signoff run signoff/mazlit.toml --release` in the clone of 23da252, gave SIGNOFF
-PASS with nothing open: lock 2 of 2, spec 47 of 47 and faults 5 of 5, with every figure equal
-to the tables above.
+`.ci/run` in a fresh clone of commit f5cd725 with `shared` beside it, started with no HOME and
+CI=true, was green: `make test` exited 0, every block configuration was SIGNOFF PASS, and
+`signoff/mazlit.toml` was SIGNOFF OPEN with only the three pending rows open. `make test` took
+1591 s (26.5 minutes) on 8 cores, so CI does **not** stay under 25 minutes. The receiver's spec
+stage took 1022 s against 798 to 1049 s before, and its fault stage 510 s. The fault stage is
+set by the planted `comparator_pair_minimum`, whose model bench ran its four corners one after
+another (about 2 minutes each, from 00:46 to 00:55 in that run), while the other faults ended by
+the fourth minute. The new rows add the supply bench, four receivers to the ac bench, four to
+the step bench and one to the noise bench, and the load supply filter adds 49 devices to every
+receiver. A first clean-clone run, of 1b73368, was stopped during its fault stage: its spec
+stage had taken 1246 s, because the decoupling was then drawn as 147 fingers that the
+extraction turned into 147 MOSFETs in every receiver. f5cd725 draws 49 single-finger units and
+adds the 1.2 pF step receivers; the commits after it change only documents.
+
+The release run, `signoff run signoff/mazlit.toml --release` in the same clone of f5cd725 after
+`.ci/run`, gave **SIGNOFF FAIL**: lock 2 of 2, faults 6 of 6, and spec 53 of 56. The three rows
+that fail are the pending rows bandwidth_12p (221.2 MHz at ss_cold), lowgain_bandwidth_12p
+(214.5 MHz) and lowgain_overshoot_08p (14.9% at tt); the release accepts no open row. Every
+locked row is met. The datasheet states the photodiode range that is met, 0.5 to 1.0 pF.
 
 ## Layout
 
@@ -186,7 +217,7 @@ its right. Nothing joins them yet.
 | block | script | size (um) | matching |
 |---|---|---|---|
 | `rx_core` | `layout/rx_core.tcl` | 117.9 x 74.4 | input pair in a two-dimensional common centroid with dummies inside its ring; cascodes, followers, sinks and pfet sources as interdigitated pairs; Rf and loads interleaved with dummies |
-| `loadsup` | `layout/loadsup.tcl` | 101.2 x 91.9 | none needed; 49 identical MOS capacitor units in a 7 x 7 array with taps between them, the two 400 ohm resistors above |
+| `loadsup` | `layout/loadsup.tcl` | 100.9 x 91.9 | none needed; 49 identical MOS capacitor units in a 7 x 7 array with taps between them, the two 400 ohm resistors above |
 | `corefilter` | `layout/corefilter.tcl` | 77.2 x 41.9 | none needed; three 1 pF MIMs in a row on the edge that faces the core |
 | `postamp` | `layout/postamp.tcl` | 38.8 x 37.4 | mirror-symmetric; pair ABBABAAB with dummies, loads between dummies, the two 150 fF MIMs alike |
 | `preamp` | `layout/preamp.tcl` | 28.8 x 87.3 | pair ABBA over BAAB with dummies in a ring, load segments ABBA with dummies, tail in one row |
