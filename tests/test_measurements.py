@@ -246,11 +246,16 @@ def test_overshoot_known(tmp_path):
     assert figures["flat_pct"] == pytest.approx(0, abs=0.01)
 
 
-def test_overshoot_missing_input_fails(tmp_path):
-    figures, errors = simulate("overshoot_cases.sp", tmp_path)
-    assert "flat_pct" in figures
+# A fragment sourced once more without its input vector voids that figure alone.
+@pytest.mark.parametrize("deck, kept, voided", [
+    ("overshoot_cases.sp", "flat_pct", "missing_pct"),
+    ("glitch_cases.sp", "fallbig_glitch_mv", "missing_glitch_mv"),
+])
+def test_missing_response_fails(tmp_path, deck, kept, voided):
+    figures, errors = simulate(deck, tmp_path)
+    assert kept in figures
     assert any("no such vector as 'response'" in line for line in errors)
-    assert "missing_pct" not in figures
+    assert voided not in figures
 
 
 # SEQUENCE, OFFSETS AND SETTLING
@@ -317,10 +322,3 @@ def test_glitch_known(tmp_path):
     assert figures["fallbig_rise_mv"] == pytest.approx(-2, abs=0.01)
     assert figures["fallbig_fall_mv"] == pytest.approx(-5, abs=0.01)
     assert figures["fallbig_glitch_mv"] == pytest.approx(5, abs=0.01)
-
-
-def test_glitch_missing_input_fails(tmp_path):
-    figures, errors = simulate("glitch_cases.sp", tmp_path)
-    assert "fallbig_glitch_mv" in figures
-    assert any("no such vector as 'response'" in line for line in errors)
-    assert "missing_glitch_mv" not in figures
