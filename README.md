@@ -195,8 +195,10 @@ the step bench and one to the noise bench, and the load supply filter adds 49 de
 receiver. A first clean-clone run, of 1b73368, was stopped during its fault stage: its spec
 stage had taken 1246 s, because the decoupling was then drawn as 147 fingers that the
 extraction turned into 147 MOSFETs in every receiver. f5cd725 draws 49 single-finger units and
-adds the 1.2 pF step receivers. The commits after it change only documents and the best figure
-quoted in one pending reason.
+adds the 1.2 pF step receivers. The commits after it change only documents, the best figure
+quoted in one pending reason and one merged test. A second clean-clone `.ci/run`, of 62b2d84,
+was green with every receiver figure equal to the release run and took 1525 s (25.4 minutes),
+again over the 25 minutes.
 
 The release run, `signoff run signoff/mazlit.toml --release` in the same clone of f5cd725 after
 `.ci/run`, gave **SIGNOFF FAIL**: lock 2 of 2, faults 6 of 6, and spec 53 of 56. The three rows
