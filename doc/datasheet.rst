@@ -235,16 +235,16 @@ project's own below, which the same run holds at every corner.
      - worst in the run
    * - Recovery from a 100 uA, 20 ns photodiode pulse to within 5 mV
      - at most 30 ns
-     - 12.6 ns (ss_hot)
+     - 15.0 ns (ss_cold)
    * - Calibrated code after that pulse
      - unchanged
      - unchanged at every corner
    * - Peak of ``in`` during and after that pulse
      - below 1.2 V
-     - 0.924 V (ss_cold)
+     - 0.922 V (ss_cold)
    * - Offset after ``en`` falls during the search and rises 200 ns later
      - within 6 mV
-     - 1.70 mV (ss_cold)
+     - 1.61 mV (ss_cold)
    * - Wake-up from that second rising edge
      - at most 2000 ns
      - 1480 ns (ss_hot)
